@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CORNER ?= tt
+SPICE_GENERATED = spice/ravik_units.spice spice/ravik_ladder.spice
+
+.PHONY: all spice rtl test ramp offset lsb startup stability signoff clean
+
+all: spice rtl
+
+spice: $(SPICE_GENERATED)
+
+spice/ravik_units.spice: spice/ravik_units.py
+	$(PYTHON) $<
+
+spice/ravik_ladder.spice: spice/ravik_ladder.py
+	$(PYTHON) $<
+
+rtl: build/ravik_encoder.vvp
+
+build/ravik_encoder.vvp: rtl/ravik_encoder.sv rtl/ravik_encoder_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+test: all
+	$(PYTHON) -m unittest tests.test_transitions -v
+	ngspice -b tests/cosim/encoder_cosim.sp > build/encoder_cosim.log 2>&1
+	grep -q '^cosim_checks = 8$$' build/encoder_cosim.log
+	grep -q '^cosim_failures = 0$$' build/encoder_cosim.log
+
+# BENCHES AT ONE CORNER
+ramp offset lsb startup stability: all
+	signoff sim signoff/ravik.toml $@ --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/ravik.toml
+
+clean:
+	rm -rf build

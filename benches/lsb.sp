@@ -1,0 +1,59 @@
+Ravik LSB over temperature: reference core, mirrors, ladder and comparator inputs, DC
+
+.include ../spice/ravik_refcore.spice
+.include ../spice/ravik_mirror.spice
+.include ../spice/ravik_ladder.spice
+.include ../spice/ravik_comparator.spice
+
+.param vdda=3.3 range=0 vset=0.9
+
+* SUPPLIES AND INPUTS
+vdda vdda 0 {vdda}
+vdd vdd 0 {vdd}
+vrange range 0 {range*vdd}
+vsetsrc vsetin 0 {vset}
+rset vsetin vset 200
+vclk clk 0 0
+vfbsrc vfbin 0 {vset}
+rfb vfbin vfb 200
+
+* CONVERTER CORE
+xcore vg vg vc ready_a vdda 0 ravik_refcore
+xmirror vg vc ready_a range top bot nb ready_d vdda vdd 0 ravik_mirror
+xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_ladder
+
+* COMPARATOR LOADS
+xc1 vfb t1 clk nb q1 vdd 0 ravik_comparator
+xc2 vfb t2 clk nb q2 vdd 0 ravik_comparator
+xc3 vfb t3 clk nb q3 vdd 0 ravik_comparator
+xc4 vfb t4 clk nb q4 vdd 0 ravik_comparator
+xc5 vfb t5 clk nb q5 vdd 0 ravik_comparator
+xc6 vfb t6 clk nb q6 vdd 0 ravik_comparator
+xc7 vfb t7 clk nb q7 vdd 0 ravik_comparator
+xc8 vfb t8 clk nb q8 vdd 0 ravik_comparator
+xc9 vfb t9 clk nb q9 vdd 0 ravik_comparator
+xc10 vfb t10 clk nb q10 vdd 0 ravik_comparator
+xc11 vfb t11 clk nb q11 vdd 0 ravik_comparator
+xc12 vfb t12 clk nb q12 vdd 0 ravik_comparator
+xc13 vfb t13 clk nb q13 vdd 0 ravik_comparator
+xc14 vfb t14 clk nb q14 vdd 0 ravik_comparator
+xc15 vfb t15 clk nb q15 vdd 0 ravik_comparator
+
+.control
+op
+let i_branch_ua = @n.xcore.xpa.nsg13_hv_pmos[ids]*1e6
+let lsb_corner_mv = (v(t15)-v(t1))/14*1e3
+print i_branch_ua lsb_corner_mv
+
+dc temp -40 125 5
+let lsb = (v(t15)-v(t1))/14
+let nominal = 0.01*(1+v(range)/v(vdd))
+let error = abs(lsb/nominal-1)*100
+let error_pct = maximum(error)
+meas dc lsb_27 find lsb at=27
+let drift_ppm = (maximum(lsb)-minimum(lsb))/lsb_27/165*1e6
+let lsb_cold_mv = lsb[0]*1e3
+let lsb_hot_mv = lsb[33]*1e3
+print error_pct drift_ppm lsb_cold_mv lsb_hot_mv
+.endc
+.end

@@ -1,0 +1,85 @@
+Ravik reference loop stability: Tian's double injection at vg with every load in place
+
+.include ../spice/ravik_refcore.spice
+.include ../spice/ravik_mirror.spice
+.include ../spice/ravik_ladder.spice
+.include ../spice/ravik_comparator.spice
+
+.param vdda=3.3 range=0 vset=0.9
+
+* SUPPLIES AND INPUTS
+vdda vdda 0 {vdda}
+vdd vdd 0 {vdd}
+vrange range 0 {range*vdd}
+vsetsrc vsetin 0 {vset}
+rset vsetin vset 200
+vclk clk 0 0
+vfbsrc vfbin 0 {vset}
+rfb vfbin vfb 200
+
+* LOOP BREAK
+* vgo is the OTA output and vg every PMOS gate with its wire. The probe keeps the DC path, so
+* the operating point is the closed loop's.
+vprobe vg vgo dc 0 ac 1
+iprobe 0 vg dc 0 ac 0
+xwvg vg 0 cparasitic c=150f
+
+* CONVERTER CORE
+xcore vg vgo vc ready_a vdda 0 ravik_refcore
+xmirror vg vc ready_a range top bot nb ready_d vdda vdd 0 ravik_mirror
+xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_ladder
+
+* COMPARATOR LOADS
+xc1 vfb t1 clk nb q1 vdd 0 ravik_comparator
+xc2 vfb t2 clk nb q2 vdd 0 ravik_comparator
+xc3 vfb t3 clk nb q3 vdd 0 ravik_comparator
+xc4 vfb t4 clk nb q4 vdd 0 ravik_comparator
+xc5 vfb t5 clk nb q5 vdd 0 ravik_comparator
+xc6 vfb t6 clk nb q6 vdd 0 ravik_comparator
+xc7 vfb t7 clk nb q7 vdd 0 ravik_comparator
+xc8 vfb t8 clk nb q8 vdd 0 ravik_comparator
+xc9 vfb t9 clk nb q9 vdd 0 ravik_comparator
+xc10 vfb t10 clk nb q10 vdd 0 ravik_comparator
+xc11 vfb t11 clk nb q11 vdd 0 ravik_comparator
+xc12 vfb t12 clk nb q12 vdd 0 ravik_comparator
+xc13 vfb t13 clk nb q13 vdd 0 ravik_comparator
+xc14 vfb t14 clk nb q14 vdd 0 ravik_comparator
+xc15 vfb t15 clk nb q15 vdd 0 ravik_comparator
+
+.control
+* VOLTAGE INJECTION
+ac dec 20 10 1g
+let i_voltage = -i(vprobe)
+let v_voltage = v(vg)
+
+* CURRENT INJECTION
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 20 10 1g
+let i_current = -i(vprobe)
+let v_current = v(vg)
+let i_voltage = ac1.i_voltage
+let v_voltage = ac1.v_voltage
+
+* LOOP GAIN
+* Tian: T = (2(AD - BC) - A + D)/(2(BC - AD) + A - D + 1), with A and C the probe current and
+* node voltage under current injection and B and D the same under voltage injection.
+let numerator = 2*(i_current*v_voltage - i_voltage*v_current) - i_current + v_voltage
+let denominator = 2*(i_voltage*v_current - i_current*v_voltage) + i_current - v_voltage + 1
+let loop_gain = numerator/denominator
+let loop_db = db(loop_gain)
+let loop_phase = cph(loop_gain)*180/pi
+let dc_gain_db = loop_db[0]
+let dc_real = real(loop_gain)
+let dc_real = dc_real[0]
+let dc_gain_sign = (dc_real gt 0) - (dc_real lt 0)
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_ugf find loop_phase at=ugf_hz
+if dc_gain_sign > 0
+  let pm_deg = 180 + phase_ugf
+else
+  let pm_deg = -180
+end
+print dc_gain_db dc_gain_sign ugf_hz pm_deg
+.endc
+.end
