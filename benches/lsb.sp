@@ -39,21 +39,37 @@ xc13 vfb t13 clk nb q13 vdd 0 ravik_comparator
 xc14 vfb t14 clk nb q14 vdd 0 ravik_comparator
 xc15 vfb t15 clk nb q15 vdd 0 ravik_comparator
 
-.control
-op
-let i_branch_ua = @n.xcore.xpa.nsg13_hv_pmos[ids]*1e6
-let lsb_corner_mv = (v(t15)-v(t1))/14*1e3
-print i_branch_ua lsb_corner_mv
+.save v(t1) v(t15) v(range) v(vdd) @n.xcore.xpa.nsg13_hv_pmos[ids]
 
-dc temp -40 125 5
+.control
+* Both sweeps start at 27 C, where the operating point converges, and walk outwards one
+* step at a time. A fresh operating point at -40 C is not reliable.
+dc temp 27 -40 -6.7
 let lsb = (v(t15)-v(t1))/14
 let nominal = 0.01*(1+v(range)/v(vdd))
-let error = abs(lsb/nominal-1)*100
-let error_pct = maximum(error)
-meas dc lsb_27 find lsb at=27
-let drift_ppm = (maximum(lsb)-minimum(lsb))/lsb_27/165*1e6
-let lsb_cold_mv = lsb[0]*1e3
-let lsb_hot_mv = lsb[33]*1e3
-print error_pct drift_ppm lsb_cold_mv lsb_hot_mv
+let cold_error = maximum(abs(lsb/nominal-1))*100
+let cold_max = maximum(lsb)
+let cold_min = minimum(lsb)
+let lsb_27 = lsb[0]
+let lsb_cold_mv = lsb[10]*1e3
+let branch = @n.xcore.xpa.nsg13_hv_pmos[ids]
+let i_branch_ua = branch[0]*1e6
+print lsb_cold_mv i_branch_ua
+set cold_error = "$&cold_error"
+set cold_max = "$&cold_max"
+set cold_min = "$&cold_min"
+set lsb_27 = "$&lsb_27"
+
+dc temp 27 125 9.8
+let lsb = (v(t15)-v(t1))/14
+let nominal = 0.01*(1+v(range)/v(vdd))
+let hot_error = maximum(abs(lsb/nominal-1))*100
+let lsb_hot_mv = lsb[10]*1e3
+let error_pct = max(hot_error, $cold_error)
+let highest = max(maximum(lsb), $cold_max)
+let lowest = min(minimum(lsb), $cold_min)
+let drift_ppm = (highest-lowest)/$lsb_27/165*1e6
+let lsb_27_mv = $lsb_27*1e3
+print lsb_hot_mv lsb_27_mv error_pct drift_ppm
 .endc
 .end

@@ -13,6 +13,11 @@ Ravik ramp: whole converter on a slow vfb ramp through both flags, encoder in d_
 .csparam ramp_end={ramp_end}
 .csparam logic_high={vdd}
 
+* TRANSIENT TOLERANCES
+* The rppd model's internal branch currents stall the step at breakpoints unless the current
+* and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
+.option abstol=1e-10 vntol=1e-5
+
 * SUPPLIES
 * The run starts from power-up, since the whole converter has no reliable DC operating
 * point in ngspice (its latches and the reference loop defeat gmin and source stepping).
@@ -64,7 +69,7 @@ aenc [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 dready drst dclk]
 + [oready ounder oover ocode3 ocode2 ocode1 ocode0] encoder
 aout [oready ounder oover ocode3 ocode2 ocode1 ocode0] [ready under over code3 code2 code1 code0] to_analog
 
-.tran 100p {ramp_end+3*period}
+.tran 1n {ramp_end+3*period}
 .save v(ready) v(under) v(over) v(code3) v(code2) v(code1) v(code0) v(vdda) v(vdd) i(vdda) i(vdd)
 
 .control
@@ -80,7 +85,7 @@ print power_mw
 * Cycle k is read 0.3 periods before the edge at ramp_start + (k + 1) periods, so sample n
 * appears in cycle n + 1.
 linearize v(ready) v(under) v(over) v(code3) v(code2) v(code1) v(code0)
-let step = 100p
+let step = 1n
 let half = logic_high/2
 let cycle = 0
 while cycle < 131

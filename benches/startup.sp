@@ -10,6 +10,11 @@ Ravik start-up: reference, mirrors, ladder and comparator inputs from a vdda ram
 .csparam supply_high={vdda}
 .csparam range_high={range}
 
+* TRANSIENT TOLERANCES
+* The rppd model's internal branch currents stall the step at breakpoints unless the current
+* and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
+.option abstol=1e-10 vntol=1e-5
+
 * SUPPLY WAVEFORM
 * Six corners of a piecewise-linear vdda, rewritten for each case with alterparam, one name to
 * a line because ngspice takes only the first of several. Corners that a case does not need lie
@@ -57,7 +62,7 @@ xc15 vfb t15 clk nb q15 vdd 0 ravik_comparator
 
 * CASES
 * ramp: 0 to vdda in 10 us (the startup row)
-* dip: vdda from its corner value to 1.2 V for 2 us and back
+* dip: vdda up in 1 us, then from its corner value to 1.2 V for 2 us and back
 * step: 0 to vdda in 10 ns, which leaves the core in its zero-current state at full vdda
 * offset_up, offset_down: the ramp with 5 mV of OTA input offset either way, set on the
 *   threshold of the B' input device
@@ -68,22 +73,22 @@ foreach case 1 2 3 4 5
   set name_early = ramp_ready_early_us
   set stop = 13u
   if $case = 2
-    alterparam p1=2u
-    alterparam p2=2.1u
+    alterparam p1=1u
+    alterparam p2=4u
     alterparam p3=4.1u
-    alterparam p4=4.2u
-    alterparam p5=10u
-    alterparam u0=$&supply_high
+    alterparam p4=6.1u
+    alterparam p5=6.2u
+    alterparam u0=0
     alterparam u1=$&supply_high
-    alterparam u2=1.2
+    alterparam u2=$&supply_high
     alterparam u3=1.2
-    alterparam u4=$&supply_high
+    alterparam u4=1.2
     alterparam u5=$&supply_high
     set name_settle = dip_settle_us
     set name_peak = dip_peak_tap_v
     set name_final = dip_final_error_pct
     set name_early = dip_ready_early_us
-    set stop = 10u
+    set stop = 12u
   end
   if $case = 3
     alterparam p1=1n

@@ -4,10 +4,10 @@
 * SOURCE HALVES
 * Each half is 19 fingers over 5 units against a branch's 5 over 19, so 3.8 times the branch
 * current with the same 0.4 V of degeneration. Both halves always conduct.
-xrs1 vdda s1 vss ravik_res5
+xrs1 vdda s1 vdda ravik_res5
 xps1 c1 vg s1 vdda sg13_hv_pmos w=152u l=1u ng=19
 xks1 xs vc c1 vdda sg13_hv_pmos w=152u l=1u ng=19
-xrs2 vdda s2 vss ravik_res5
+xrs2 vdda s2 vdda ravik_res5
 xps2 c2 vg s2 vdda sg13_hv_pmos w=152u l=1u ng=19
 xks2 h2 vc c2 vdda sg13_hv_pmos w=152u l=1u ng=19
 
@@ -29,7 +29,7 @@ xwsd h2 rhb ds vss sg13_hv_nmos w=10u l=0.5u       ; to the dummy with range low
 xrds ds vss vss ravik_res11                         ; 0.92 V at 41.8 uA
 xwkl k2 rh xk vss sg13_hv_nmos w=10u l=0.5u
 xwkd k2 rhb dk vss sg13_hv_nmos w=10u l=0.5u
-xrdk vdda dk vss ravik_res11                        ; 2.4 V at vdda 3.3 V
+xrdk vdda dk vdda ravik_res11                        ; 2.4 V at vdda 3.3 V
 
 * PASS DEVICES
 * Off until ready_a, so the ladder carries no current during start-up (DR10), and with vdda
@@ -41,7 +41,7 @@ xpb bot rp xk vss sg13_hv_nmos w=20u l=0.5u
 xps xs rpb ps vss sg13_hv_nmos w=20u l=0.5u        ; parks the source halves
 xrps ps vss vss ravik_res5                          ; 0.42 V at 41.8 uA, below the ladder top in both ranges
 xpk pk rpb xk vss sg13_hv_nmos w=20u l=0.5u        ; parks the sink halves
-xrpk vdda pk vss ravik_res38                        ; pulls pk under the ladder bottom
+xrpk vdda pk vdda ravik_res38                        ; pulls pk under the ladder bottom
 
 * PASS GATE DRIVE
 xprb rpb ready_a vdda vdda sg13_hv_pmos w=1u l=0.5u
@@ -68,7 +68,7 @@ xpl2 rh rhb vdda vdda sg13_hv_pmos w=0.5u l=1u
 xnlk rh vdda vss vss sg13_hv_nmos w=0.3u l=10u     ; leaker, reads range as low while vdd is down
 
 * PREAMP BIAS
-xrsn vdda sn vss ravik_res19
+xrsn vdda sn vdda ravik_res19
 xpn cn vg sn vdda sg13_hv_pmos w=40u l=1u ng=5
 xkn nb vc cn vdda sg13_hv_pmos w=40u l=1u ng=5
 xdn nb nb vss vss sg13_lv_nmos w=4u l=2u ng=2     ; bias diode, the preamp tails copy it 1:1

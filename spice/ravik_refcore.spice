@@ -4,10 +4,12 @@
 .include ravik_startup.spice
 
 * BRANCH SOURCES
-xrsa vdda sa vss ravik_res19                      ; 0.4 V at 11 uA, every copy keeps fingers times units at 95
+* Every degeneration string lies in an N-well on vdda (bn = vdda). Over the substrate its 3 V
+* exceeds the rppd model's limit and the operating point turns singular.
+xrsa vdda sa vdda ravik_res19                      ; 0.4 V at 11 uA, every copy keeps fingers times units at 95
 xpa ca vg sa vdda sg13_hv_pmos w=40u l=1u ng=5    ; 5 fingers of 8/1, every copy counts in these fingers
 xka ap vc ca vdda sg13_hv_pmos w=40u l=1u ng=5    ; cascode, keeps xpa's drain where the mirror's sits
-xrsb vdda sb vss ravik_res19
+xrsb vdda sb vdda ravik_res19
 xpb cb vg sb vdda sg13_hv_pmos w=40u l=1u ng=5
 xkb bp vc cb vdda sg13_hv_pmos w=40u l=1u ng=5
 
@@ -34,14 +36,14 @@ xq2h e2 e2 vss vss npn13G2 selft=0
 
 * LOOP AMPLIFIER
 * B' has the higher impedance, so it drives the input that raises vg (DR2).
-xrso vdda so vss ravik_res38                      ; half-width copy, 5.5 uA of OTA bias
+xrso vdda so vdda ravik_res38                      ; half-width copy, 5.5 uA of OTA bias
 xpo ib vg so vdda sg13_hv_pmos w=20u l=1u ng=5
 xota bp ap vgo ib vdda vss ravik_ota
 
 * CASCODE AND SINK BIAS
 * The sink mirror's diode also biases every PMOS cascode: vc sits near 1.0 V, inside the
 * window from A' - Vth,p to vdda - 1.5 V at every corner.
-xrsv vdda sv vss ravik_res19
+xrsv vdda sv vdda ravik_res19
 xpv cv vg sv vdda sg13_hv_pmos w=40u l=1u ng=5
 xkv vc vc cv vdda sg13_hv_pmos w=40u l=1u ng=5
 xnv vc vc nv vss sg13_hv_nmos w=20u l=2u ng=5     ; 5 fingers of 4/2, the sink halves use 19

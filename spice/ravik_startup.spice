@@ -5,11 +5,11 @@
 * bipolars' own V_BE onset. M_n needs S near Vth + 0.1 V, which lies above that onset and
 * well below the 1.08 V of normal operation at every corner, so M_s lets go only once both
 * bipolars conduct and the loop has drive of its own.
-xrsp vdda sp vss ravik_res19
+xrsp vdda sp vdda ravik_res19
 xmp s vg sp vdda sg13_hv_pmos w=40u l=1u ng=5     ; M_p, same fingers and units as a branch
 xrn s vss vss ravik_res49                         ; holds S at 0 V in the zero-current state
 xmn t s vss vss sg13_hv_nmos w=4u l=1u            ; M_n
-xrt vdda t vss rppd w=0.5u l=195u b=9             ; 1 Mohm pull-up, T is defined with no core current
+xrt vdda t vdda rppd w=0.5u l=195u b=9             ; 1 Mohm pull-up, T is defined with no core current
 xms vg t vss vss sg13_hv_nmos w=1u l=4u           ; M_s, pulls vg down while T is high
 
 * READY

@@ -1,0 +1,37 @@
+# Design notes
+
+Each design failure met while building the first cut, with its cause and the fix. Figures come from the schematic at tt unless a corner is named.
+
+## Reference core
+
+- **LSB drift of 150 ppm/C with R_b/R_2 = 7.** The first cut (R_b 49 units, R_2 7 units) gave an LSB rising from 9.88 to 10.12 mV over -40 to 125 C (DC sweep, tt, ideal OTA). With the kit's npn13G2 the PTAT term was too strong. R_2 was raised to 8 units (R_b/R_2 = 6.1), found from a sweep of a fractional R_2, and the drift fell to 22 ppm/C (lsb bench, tt).
+- **LSB 4.5% low after that change.** Lowering R_b/R_2 lowers V_BE + (R_b/R_2) dV_BE. The copy ratio was moved from 18/5 to 19/5 fingers (degeneration 5 against 19 units), which puts the LSB at 10.02 mV and 20.02 mV (lsb bench, tt, 27 C).
+- **Operating point stalled in gmin and source stepping.** The npn13G2 model's self-heating node returned NaN on the way out of the zero-current state. Self-heating is off in all nine bipolars (selft=0); at 4 uA it is worth under 0.05 K.
+- **Singular matrix in the degeneration strings.** The strings at vdda sat over the substrate, 3 V beyond the rppd model's limit. They now lie in an N-well on vdda (bn = vdda).
+- **Start-up released before the bipolars conducted (second review, case 1).** A tenth of nominal current leaves both branches as equal resistors, where only the OTA offset decides. M_n now compares a full copy of the branch current in a copy of R_b (S = I R_b) against its own threshold, which sits above the V_BE onset at every temperature, so M_s injects until the bipolars carry current. With 5 mV of OTA offset either way the core still starts, and the LSB ends at -3.9% and +4.2% (startup bench, tt).
+
+## Ready and pass devices
+
+- **ready_a high at low vdda during power-up.** C_d sat from X to ground, so X rose with vdda only through the weak pull-up and ready_a followed vdda. C_d now returns to vdda.
+- **ready_d high for most of a supply dip (second review, case 2).** At 1.2 V of vdda the loop rails vg to ground and the copies still carry 8 uA, so the current sense kept ready_a high. ready_a is now NOR(X, T, W), where W is high when vg falls below about 0.7 V, and T when the current is lost. Both clear ready_a at once.
+- **Taps overshoot when the pass devices close.** With the pass devices open the mirror drains sat at the rails and emptied into the ladder (1.43 V peak with a fast pass gate). The mirror outputs are now parked in resistors below ladder level, and rp still ramps over about 100 ns. The range-high peak after a dip and after a full-vdda step is still above 1.32 V (see signoff/pending).
+- **ready_d rose 30 ns before the LSB was within 5%.** ready_d followed ready_a while rp was still ramping. ready_d now follows rp through a high-threshold inverter and about 0.1 us of delay.
+
+## Comparator
+
+- **Neutralisation capacitors doubled the kick.** The kick is almost entirely common mode, so cross-coupled capacitors added to it. Hold capacitors (80 fF) on the preamp outputs replaced them.
+- **No room for a cascoded pair.** With the inputs at 1.10 V and vdd at 1.08 V the pair's source sits near 0.68 V, and a cascode with its gate at vdd pushes the pair into triode.
+- **Latch offset of 7.6 mV sigma.** The first latch had small cross-coupled devices, a kick that starved its inputs, and a NAND SR latch whose load followed q. Larger latch devices, a weak tail, inverters and a NOR SR latch brought the comparator to 2.26 mV sigma (offset bench, tt, 30 samples).
+- **Preamp gain 4.2, not 5.** The load was raised to 46 kohm, the longest that keeps the pair saturated with the inputs at 1.10 V and vdd at 1.08 V.
+
+## OTA
+
+- **Phase margin 64.6 deg at ff_hot with a 25 kohm nulling resistor.** The second-stage gm is lowest at 125 C. The resistor was raised to about 57 kohm, which moves the zero onto the output pole (70.9 deg with a linear stand-in for the core).
+- **Offset sigma 1.54 mV with an 80 um2 pair.** The load mirror added half as much again. A 120 um2 pair and longer loads gave 1.24 mV.
+
+## Benches and simulator
+
+- **Whole-converter operating point not found.** Latches and the reference loop defeat gmin and source stepping for the full converter, so the ramp starts from power-up with the clock held low until the reference has settled.
+- **Timestep too small at PWL breakpoints.** The rppd model's internal branch currents stall the step. The transient benches ease abstol to 100 pA and vntol to 10 uV, and put unused PWL corners beyond the run.
+- **alterparam takes only the first assignment of a line**, and string comparison in a control `if` does not work. The startup bench sets one parameter a line and numbers its cases.
+- **A DC temperature sweep that starts at -40 C fails its fresh operating point.** The lsb bench sweeps outwards from 27 C in two runs.
