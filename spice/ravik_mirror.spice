@@ -34,13 +34,14 @@ xrdk vdda dk vdda ravik_res11                        ; 2.4 V at vdda 3.3 V
 * PASS DEVICES
 * Off until ready_a, so the ladder carries no current during start-up (DR10), and with vdda
 * down they block the path from vset into the source mirror's well (DR9). While they are off
-* the mirror outputs are parked below ladder level, and rp then ramps over some 100 ns, so
-* the taps can only dip when the pass devices close.
+* the mirror outputs are parked below ladder level. rp ramps over some 100 ns, and the parks
+* let go only once rp is high (rpl low), so no drain is left floating to charge towards vdda
+* and empty into the ladder.
 xpt xs rp top vss sg13_hv_nmos w=20u l=0.5u
 xpb bot rp xk vss sg13_hv_nmos w=20u l=0.5u
-xps xs rpb ps vss sg13_hv_nmos w=20u l=0.5u        ; parks the source halves
+xps xs rpl ps vss sg13_hv_nmos w=20u l=0.5u        ; parks the source halves
 xrps ps vss vss ravik_res5                          ; 0.42 V at 41.8 uA, below the ladder top in both ranges
-xpk pk rpb xk vss sg13_hv_nmos w=20u l=0.5u        ; parks the sink halves
+xpk pk rpl xk vss sg13_hv_nmos w=20u l=0.5u        ; parks the sink halves
 xrpk vdda pk vdda ravik_res38                        ; pulls pk under the ladder bottom
 
 * PASS GATE DRIVE
@@ -55,7 +56,8 @@ xnrp rp rpb vss vss sg13_hv_nmos w=1u l=0.5u
 xpr1 rpl rp vdda vdda sg13_hv_pmos w=4u l=0.5u     ; strong PMOS puts the threshold high
 xnr1 rpl rp vss vss sg13_hv_nmos w=0.5u l=12u
 xcr1 rpl vss cap_cmim w=8u l=8u                   ; with xnr1, about 0.1 us for the ladder to settle
-xpr2 ready_h rpl vdda vdda sg13_hv_pmos w=1u l=0.5u
+xpr2 ready_h rpl vdda vdda sg13_hv_pmos w=0.5u l=6u   ; weak, with xcr2 a further 50 ns after the parks let go
+xcr2 ready_h vss cap_cmim w=8u l=8u
 xnr2 ready_h rpl vss vss sg13_hv_nmos w=1u l=0.5u
 
 * RANGE LEVEL SHIFTER
