@@ -4,7 +4,7 @@ Ravik ramp: whole converter on a slow vfb ramp through both flags, encoder in d_
 
 .param vdda=3.3 range=0 vset=0.9 fclk=1e8
 .param lsb={0.01*(1+range)} period={1/fclk}
-.param power_up=2u                              ; supplies up and the reference settled, clock held low
+.param power_up=5u                              ; supplies up and the reference settled, clock held low
 .param lead=24                                  ; cycles of reset and ready count
 .param ramp_start={power_up+lead*period}
 .param ramp_end={ramp_start+128*period}
