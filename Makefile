@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SPICE_GENERATED = spice/ravik_units.spice spice/ravik_ladder.spice
 
-.PHONY: all spice rtl test ramp offset lsb startup stability signoff clean
+.PHONY: all spice rtl test ramp offset lsb startup stability vdda_off range_toggle kick signoff clean
 
 all: spice rtl
 
@@ -27,7 +27,7 @@ test: all
 	grep -q '^cosim_failures = 0$$' build/encoder_cosim.log
 
 # BENCHES AT ONE CORNER
-ramp offset lsb startup stability: all
+ramp offset lsb startup stability vdda_off range_toggle kick: all
 	signoff sim signoff/ravik.toml $@ --corner $(CORNER)
 
 signoff: all

@@ -1,0 +1,103 @@
+Ravik range toggle: range rises while converting a fixed vfb, encoder in d_cosim
+
+.include ../spice/ravik.spice
+
+.param vdda=3.3 vset=0.9 fclk=1e8
+.param period={1/fclk}
+.param power_up=5u                              ; supplies up and the reference settled, clock held low
+.param lead=40                                  ; cycles at range low before the toggle
+.param toggle={power_up+lead*period+0.25*period}
+.param ramp_start={power_up+lead*period}
+.param ramp_end={ramp_start+60*period}
+.csparam period={period}
+.csparam ramp_start={ramp_start}
+.csparam ramp_end={ramp_end}
+.csparam logic_high={vdd}
+
+* TRANSIENT TOLERANCES
+* The rppd model's internal branch currents stall the step at breakpoints unless the current
+* and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
+.option abstol=1e-10 vntol=1e-5
+
+* SUPPLIES
+* The run starts from power-up, since the whole converter has no reliable DC operating
+* point in ngspice (its latches and the reference loop defeat gmin and source stepping).
+* Both supplies are up within 0.5 us and the reference then starts on its own. The clock is
+* held low until power_up, because every clocked cycle costs seconds of CPU.
+vdda vdda 0 pwl(0 0 0.5u {vdda})
+vdd vdd 0 pwl(0 0 0.1u {vdd})
+
+* INPUTS
+* vfb sits 33 mV above vset: code 3 in the 10 mV range and 2 in the 20 mV range. range rises
+* a quarter period after edge lead, while the comparators evaluate.
+vsetsrc vsetin 0 {vset}
+rset vsetin vset 200
+vfbsrc vfbin 0 {vset+0.033}
+rfb vfbin vfb 200
+vclk clksrc 0 pulse(0 {vdd} {power_up+period-50p} 100p 100p {period/2-100p} {period})
+rclk clksrc clkin 50
+vrange range 0 pwl(0 0 {toggle} 0 {toggle+100p} {vdd})
+vrst rst 0 pwl(0 0 {power_up+2.2*period} 0 {power_up+2.2*period+100p} {vdd})
+
+* CONVERTER
+xravik vfb vset clkin range q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk ready_d
++ vdda vdd 0 ravik
+
+* ENCODER
+* Every therm input carries a flip-flop pin's load, and both bridges have explicit delays.
+cq1 q1 0 3f
+cq2 q2 0 3f
+cq3 q3 0 3f
+cq4 q4 0 3f
+cq5 q5 0 3f
+cq6 q6 0 3f
+cq7 q7 0 3f
+cq8 q8 0 3f
+cq9 q9 0 3f
+cq10 q10 0 3f
+cq11 q11 0 3f
+cq12 q12 0 3f
+cq13 q13 0 3f
+cq14 q14 0 3f
+cq15 q15 0 3f
+ccl clk 0 3f
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p
+ain [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 ready_d rst clk]
++ [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 dready drst dclk] to_digital
+.model encoder d_cosim simulation="ivlng" sim_args=["$ROOT/build/ravik_encoder.vvp"]
+aenc [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 dready drst dclk]
++ [oready ounder oover ocode3 ocode2 ocode1 ocode0] encoder
+aout [oready ounder oover ocode3 ocode2 ocode1 ocode0] [ready under over code3 code2 code1 code0] to_analog
+
+.tran 1n {ramp_end+3*period}
+.save v(ready) v(under) v(over) v(code3) v(code2) v(code1) v(code0) v(xravik.vg)
+
+.control
+run
+
+* REFERENCE DISTURBANCE
+meas tran vg_before find v(xravik.vg) at=$&ramp_start
+meas tran vg_high max v(xravik.vg) from=$&ramp_start
+meas tran vg_low min v(xravik.vg) from=$&ramp_start
+let vg_step_mv = max(vg_high-vg_before, vg_before-vg_low)*1e3
+print vg_step_mv
+
+* CODES
+* Cycle k is read 0.3 periods before the edge at ramp_start + (k + 1) periods, as in the ramp.
+linearize v(ready) v(code3) v(code2) v(code1) v(code0)
+let step = 1n
+let half = logic_high/2
+let wrong = 0
+let cycle = 0
+while cycle < 58
+  let index = floor((ramp_start + (cycle + 1)*period - 0.3*period)/step)
+  let code = 8*(v(code3)[index] gt half) + 4*(v(code2)[index] gt half) + 2*(v(code1)[index] gt half) + (v(code0)[index] gt half)
+  let wrong = wrong + (cycle gt 1)*(abs(code-2) gt 0.5)
+  echo "cycle $&cycle code $&code"
+  let cycle = cycle + 1
+end
+let wrong_codes = wrong
+print wrong_codes
+.endc
+.end

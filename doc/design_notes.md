@@ -35,3 +35,4 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Timestep too small at PWL breakpoints.** The rppd model's internal branch currents stall the step. The transient benches ease abstol to 100 pA and vntol to 10 uV, and put unused PWL corners beyond the run.
 - **alterparam takes only the first assignment of a line**, and string comparison in a control `if` does not work. The startup bench sets one parameter a line and numbers its cases.
 - **A DC temperature sweep that starts at -40 C fails its fresh operating point.** The lsb bench sweeps outwards from 27 C in two runs.
+- **No ready at ss_cold within 2 us.** The first ramp held the clock low for 2 us of power-up, which is enough at tt, but at ss_cold ready rose only 108 samples into the ramp. The power-up phase is now 5 us; it costs little because the clock is held low.
