@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - B' drives the input that raises vg.
      - stability bench, sign of the DC loop gain; startup bench
-     - Sign +1, DC loop gain 88.5 dB (stability, tt, 27 C, range 0). Every corner in CI.
+     - Sign +1 and a phase margin at every corner, both ranges and three temperatures (stability, CI); DC loop gain 88.5 dB at tt, 27 C.
    * - DR3
      - All fifteen kicks add through the ladder, about 8 kohm at t1, 0.36 LSB against 0.1.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Tian's double injection at vg with the operating point and loads in place.
      - stability bench, phase_margin row, both ranges and three temperatures
-     - 68.8 deg at tt, 27 C, range 0 (stability). Every corner in CI.
+     - 61.4 deg worst (ff_hot, 125 C); 66.0 to 70.4 deg at tt and 69.7 to 74.9 deg at ss_cold (stability, CI).
    * - DR5
      - At ss_cold with vset 0.95 V and range high, t15 and the ramp end lie above vdd.
      - serious
@@ -54,13 +54,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Ratio set from a DC sweep with the kit's npn13G2: R_b 49 units, R_2 8 units (6.1), mirrors 3.8 and 7.6 times.
      - lsb bench (lsb_accuracy at every corner, lsb_drift at tt)
-     - Error 0.23 to 1.84%, drift 22 to 135 ppm/C (lsb, tt). Every corner in CI.
+     - LSB error 0.20 to 0.83% over every corner and temperature, drift 19.5 to 20.5 ppm/C at tt (lsb, CI).
    * - DR8
      - After a dip to 1.2 V at ss_cold the capacitively held sense node never re-arms.
      - serious
      - Current-sensing start-up with a defined operating point: M_p copies the branch current into a copy of R_b, M_n pulls T down above the V_BE onset, M_s pulls vg down while T is high.
      - startup bench: ramp from zero at every corner, dip, start at full vdda
-     - The core re-arms after the dip and settles 0.43 us after vdda returns; final LSB error 0.27% (startup, tt, range 0).
+     - The core re-arms after the dip at every corner; the LSB settles 0.36 to 0.40 us after vdda returns at tt and 1.75 to 1.79 us at ss_cold (startup, CI). The startup row itself is missed at ss_cold (1.53 and 1.58 us) and is listed open.
    * - DR9
      - With vdda at 0 V the encoder reports codes near 0 and vset feeds the source mirror's well.
      - serious
@@ -72,7 +72,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Pass devices off until ready_a; mirror outputs parked below ladder level; rp ramps over about 100 ns.
      - startup bench, peak tap voltage in three start cases
-     - Range low: 1.11, 1.19 and 1.17 V. Range high: 1.22 V on the ramp, but 1.37 V after the dip and 1.35 V after the step, above 1.32 V (startup, tt). Listed open.
+     - The highest tap is 1.054 V over every corner, both ranges and the three start cases (startup, CI). An earlier cut, whose parks let go before the pass devices closed, reached 1.37 V (design notes).
    * - DR11
      - Switching a mirror half off kicks vg and disturbs some 40 conversions.
      - moderate
@@ -90,13 +90,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - M_n senses S = I R_b against its threshold, which lies above the V_BE onset at every temperature, so M_s injects until the bipolars conduct.
      - startup bench, starts with 5 mV of OTA offset either way (rows offset_up_start and offset_down_start)
-     - Both start; final LSB error -3.8% and +4.2% (startup, tt, range 0).
+     - Both start at tt and ff_hot (-4.6 to +4.2%). At ss_cold the start with the offset raising vg stays near half current, because the railed OTA outpulls M_s; listed open (startup, CI).
    * - R2
      - ready goes high, and stays high, while vdda is too low for a correct LSB.
      - serious
      - ready_a needs the loop in regulation (vg above about 0.7 V) as well as the current, is cleared at once when either is lost, and ready_d waits for the pass gates.
      - startup bench, time that ready_d is high while the LSB is outside 5% (rows *_ready_early)
-     - 0 us on the ramp in range low; 0.03 to 0.26 us elsewhere at the edges of a dip or step, and 1.1 us with 5 mV of offset (startup, tt). Listed open.
+     - 0 us on the ramp from zero at every corner. 0.08 to 0.25 us on the falling edge of the dip, and 0.25 us after a step at ff_hot (startup, CI). Listed open; a vdda level detector is the next step.
    * - R3
      - Rows held on the extracted core are judged in the schematic configuration.
      - serious

@@ -21,20 +21,45 @@ The LSB sets the controller's loop gain, so it comes from a resistor-compensated
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the run named beside it. `signoff sim signoff/ravik.toml BENCH --corner tt` repeats one of them.
+Every figure comes from the schematic (no block is drawn yet and the model is not built) and from the signoff run of signoff/ravik.toml that .ci/run makes, unless a row names another run. CI ran tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_hot (1.32 V, 3.6 V, 125 C).
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| transitions_tt | 0.5 LSB | 0.125 LSB | tt, range 0, vset 0.9 V, 100 MS/s | schematic | ramp |
-| transitions_200msps (stretch) | 0.5 LSB | 0.125 LSB | tt, range 0, vset 0.9 V, 200 MS/s | schematic | ramp |
-| power | 3.0 mW | 1.10 mW (range 0) | tt, 100 MS/s | schematic | ramp |
-| lsb_accuracy | 5% | 1.84% worst | tt, -40 to 125 C, both ranges and setpoints | schematic | lsb |
-| lsb_drift | 200 ppm/C | 22 to 135 ppm/C | tt | schematic | lsb |
-| startup | 1 us | 0 us (settled before vdda reached 3.0 V) | tt, both ranges | schematic | startup |
-| phase_margin | 55 deg | 68.8 deg, DC loop gain 88.5 dB, sign +1 | tt, 27 C, range 0 | schematic | stability |
-| offset_sigma | 2.5 mV | 2.24 mV (vcm 0.68 V), 2.26 mV (vcm 1.10 V) | tt, 30 samples | schematic | offset |
+| Row | Limit | Figure (worst) | Where | Status |
+|---|---|---|---|---|
+| transitions_tt | 0.5 LSB | 0.125 LSB | tt, both ranges, vset 0.85 and 0.95 V | met |
+| transitions | 0.5 LSB | 0.125 LSB | all three corners, both ranges, both setpoints | met |
+| transitions_200msps (stretch) | 0.5 LSB | 0.25 LSB | ss_cold and ff_hot, range low | met |
+| power | 3.0 mW | 0.999 mW | tt, range high, vset 0.95 V | met |
+| offset_sigma | 2.5 mV | 2.26 mV | tt, vcm 1.10 V, 30 samples (2.24 mV at 0.68 V) | met |
+| lsb_accuracy | 5% | 0.83% | ss_cold, range low, vset 0.95 V | met |
+| lsb_drift | 200 ppm/C | 20.5 ppm/C | tt, range low, vset 0.95 V | met |
+| lsb_drift_stretch (stretch) | 100 ppm/C | 20.5 ppm/C | tt | met |
+| startup | 1 us | 1.58 us | ss_cold, range high (0 us at tt and ff_hot) | missed, pending |
+| phase_margin | 55 deg | 61.4 deg | ff_hot, 125 C (66.0 to 70.4 at tt, 69.7 to 74.9 at ss_cold) | met |
+| model_agreement, encoder_*, flow_* | | no bench yet | | pending |
 
-The figures at every corner come from the CI run and are listed in doc/design_review.rst. What is not met or not built yet stands in signoff/pending, which CI prints.
+The transitions at tt, in LSB of the nominal LSB (ramp, CI). Every error is positive, and the worst is named.
+
+| Range, vset | t1 to t15 | Worst |
+|---|---|---|
+| 10 mV, 0.85 V | 0.125 on t1 to t4 and t11 to t15, 0 on t5 to t10 | t1, 0.125 |
+| 10 mV, 0.95 V | 0 on t1 to t10, 0.125 on t11 to t15 | t11, 0.125 |
+| 20 mV, 0.85 V | 0.125 on t1 to t6 and t10 to t15, 0 on t7 to t9 | t1, 0.125 |
+| 20 mV, 0.95 V | 0.125 on t1 to t5 and t11 to t15, 0 on t6 to t10 | t1, 0.125 |
+
+The project's own rows hold the review's power-up cases (startup and vdda_off benches, CI):
+
+| Row | Limit | Figure (worst) | Status |
+|---|---|---|---|
+| vdda_off_vset_current | 1 uA | 0.009 uA | met |
+| vdda_off_outputs | 0.5 | 0 (ready, code and flags low) | met |
+| ramp_peak_tap, dip_peak_tap, step_peak_tap | 1.32 V | 1.051, 1.051, 1.054 V | met |
+| ramp_ready_early | 0 us | 0 us | met |
+| dip_ready_early | 0 us | 0.25 us, ff_hot | missed, pending |
+| step_ready_early | 0 us | 0.25 us, ff_hot | missed, pending |
+| offset_up_start | -5 to 5% | -100% (no start), ss_cold | missed, pending |
+| offset_down_start | -5 to 5% | 4.58%, ss_cold | met |
+
+One ramp run takes about 7 CPU minutes at tt and at ss_cold, against the budget of 6. The whole CI took 1769 s (29.5 minutes) on 8 cores, against the aim of 30 minutes. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
 
 ## Using it
 

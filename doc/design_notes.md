@@ -36,3 +36,5 @@ Each design failure met while building the first cut, with its cause and the fix
 - **alterparam takes only the first assignment of a line**, and string comparison in a control `if` does not work. The startup bench sets one parameter a line and numbers its cases.
 - **A DC temperature sweep that starts at -40 C fails its fresh operating point.** The lsb bench sweeps outwards from 27 C in two runs.
 - **No ready at ss_cold within 2 us.** The first ramp held the clock low for 2 us of power-up, which is enough at tt, but at ss_cold ready rose only 108 samples into the ramp. The power-up phase is now 5 us; it costs little because the clock is held low.
+- **Start stuck at ss_cold with 5 mV of OTA offset raising vg.** The current stays near half nominal, with S at 0.6 V, under M_n's threshold, while the railed OTA outpulls M_s (1u/4u). A scratch run with M_s at 4u/0.5u started the core (-3.5%) but stretched ready_d past the LSB on the dip, so the change is not in yet (signoff/pending).
+- **Slow ready at ss_cold.** The weak pull-up on X is nearly as strong as the stack through R_d there, so X falls over some 3 us and the startup row is missed (1.58 us). A faster pass-gate chain did not help, because X is the limit (scratch run, ss_cold).
