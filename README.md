@@ -59,7 +59,7 @@ The project's own rows hold the review's power-up cases (startup and vdda_off be
 | offset_up_start | -5 to 5% | -100% (no start), ss_cold | missed, pending |
 | offset_down_start | -5 to 5% | 4.58%, ss_cold | met |
 
-One ramp run takes about 7 CPU minutes at tt and at ss_cold, against the budget of 6. The whole CI took 1769 s (29.5 minutes) on 8 cores, against the aim of 30 minutes. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
+One ramp run takes about 7 CPU minutes at tt and at ss_cold, against the budget of 6. The whole CI took 1757 s (29.3 minutes) on 8 cores, against the aim of 30 minutes, and ended SIGNOFF OPEN. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
 
 ## Using it
 
