@@ -14,7 +14,7 @@ Each design failure met while building the first cut, with its cause and the fix
 
 - **ready_a high at low vdda during power-up.** C_d sat from X to ground, so X rose with vdda only through the weak pull-up and ready_a followed vdda. C_d now returns to vdda.
 - **ready_d high for most of a supply dip (second review, case 2).** At 1.2 V of vdda the loop rails vg to ground and the copies still carry 8 uA, so the current sense kept ready_a high. ready_a is now NOR(X, T, W), where W is high when vg falls below about 0.7 V, and T when the current is lost. Both clear ready_a at once.
-- **Taps overshoot when the pass devices close.** With the pass devices open the mirror drains sat at the rails and emptied into the ladder (1.43 V peak with a fast pass gate). The mirror outputs are now parked in resistors below ladder level, and rp still ramps over about 100 ns. The range-high peak after a dip and after a full-vdda step is still above 1.32 V (see signoff/pending).
+- **Taps overshoot when the pass devices close.** With the pass devices open the mirror drains sat at the rails and emptied into the ladder (1.43 V peak with a fast pass gate). The mirror outputs are now parked in resistors below ladder level, and rp still ramps over about 100 ns. That cut still reached 1.37 V in the 20 mV range after a dip, because the parks let go when ready_a rose while the pass devices were still open, so the source drain charged towards vdda. The parks now let go only once rp is high, and the highest tap is 1.054 V at every corner (startup, CI).
 - **ready_d rose 30 ns before the LSB was within 5%.** ready_d followed ready_a while rp was still ramping. ready_d now follows rp through a high-threshold inverter and about 0.1 us of delay.
 
 ## Comparator
