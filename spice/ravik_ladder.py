@@ -6,7 +6,9 @@ PARALLEL = 8  # units in one segment, 250 ohm
 
 
 def segment(name, upper, lower, count):
-    return [f"x{name}_{index + 1} {upper} {lower} vss {UNIT}" for index in range(count)]
+    # One kit device with m is the same resistance, temperature coefficient and mismatch
+    # sigma as count separate units, and costs the simulator one device instead of count.
+    return [f"x{name} {upper} {lower} vss {UNIT} m={count}"]
 
 
 def main():
