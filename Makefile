@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 2
 SPICE_GENERATED = spice/ravik_units.spice spice/ravik_ladder.spice
 
-.PHONY: all spice rtl test ramp offset lsb startup stability vdda_off range_toggle kick signoff clean
+.PHONY: all spice rtl test ramp offset lsb startup stability vdda_off range_toggle kick signoff crossings clean
 
 all: spice rtl
 
@@ -32,6 +33,10 @@ ramp offset lsb startup stability vdda_off range_toggle kick: all
 
 signoff: all
 	signoff run signoff/ravik.toml
+
+# CROSSINGS, OUTSIDE CI
+crossings: all
+	$(PYTHON) crossings/run_crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

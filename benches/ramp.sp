@@ -16,7 +16,9 @@ Ravik ramp: whole converter on a slow vfb ramp through both flags, encoder in d_
 * TRANSIENT TOLERANCES
 * The rppd model's internal branch currents stall the step at breakpoints unless the current
 * and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
-.option abstol=1e-10 vntol=1e-5
+* reltol is 3e-4 here against the project's 1e-4. It cuts the run by 30% and moved one
+* transition by one ramp step at ss_cold. At 1e-3 the step collapses in Q1 at the first edge.
+.option abstol=1e-10 vntol=1e-5 reltol=3e-4
 
 * SUPPLIES
 * The run starts from power-up, since the whole converter has no reliable DC operating
@@ -69,10 +71,15 @@ aenc [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 dready drst dclk]
 + [oready ounder oover ocode3 ocode2 ocode1 ocode0] encoder
 aout [oready ounder oover ocode3 ocode2 ocode1 ocode0] [ready under over code3 code2 code1 code0] to_analog
 
-.tran 1n {ramp_end+3*period}
+* The step is capped at 10 ns, not at the 1 ns print step that ngspice takes by default,
+* so the power-up costs a few hundred points instead of 5000.
+.tran 1n {ramp_end+3*period} 0 10n
 .save v(ready) v(under) v(over) v(code3) v(code2) v(code1) v(code0) v(vdda) v(vdd) i(vdda) i(vdd)
 
 .control
+* An XSPICE device sets trtol to 1 for the whole circuit, which doubles the steps per cycle.
+* xtrtol puts back the default of 7.
+set xtrtol=7
 run
 
 * POWER

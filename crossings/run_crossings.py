@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench at the crossings and write doc/crossings.md from signoff's tables."""
+import argparse
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+CONFIG = pathlib.Path("crossings/ravik_crossings.toml")
+BENCHES = [("offset", ["--samples", "30"]), ("lsb", []), ("startup", []), ("stability", [])]
+SIGNOFF_CORNERS = {"tt", "ss_cold", "ff_hot"}
+
+
+def crossing_corners():
+    corners = tomllib.loads(CONFIG.read_text())["corner"]
+    return [corner for corner in corners if corner["name"] not in SIGNOFF_CORNERS]
+
+
+def describe(corner):
+    passives = corner.get("res", "typical")
+    return (f"{corner['process']}, {corner['vdd']} V, vdda {corner['params']['vdda']} V, "
+            f"{corner['temp']} C, passives {passives}")
+
+
+def run(corner, bench, extra, out, jobs):
+    folder = out / corner / bench
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", str(jobs),
+               "--out", str(folder)] + extra
+    result = subprocess.run(command, capture_output=True, text=True)
+    (out / f"{corner}_{bench}.log").write_text(result.stdout + result.stderr)
+    table = folder / "spec" / "table.md"
+    if result.returncode != 0 or not table.exists():
+        return None
+    rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
+    if not rows:
+        return None
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.md")
+    parser.add_argument("--only", nargs="*", help="corner names, for a partial run")
+    parser.add_argument("--benches", nargs="*", help="bench names, for a partial run")
+    args = parser.parse_args()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    corners = [c for c in crossing_corners() if not args.only or c["name"] in args.only]
+    lines = ["# Crossings", "",
+             "Each block's shortest bench was run once on the schematic at the crossings below by",
+             "`make crossings`, which calls `signoff sim` on crossings/ravik_crossings.toml. The rows",
+             "and their verdicts are signoff's own table for that run, copied unchanged. The offset",
+             "bench ran 30 mismatch samples at each crossing, the other benches ran without mismatch.",
+             "", "| Crossing | Conditions |", "|---|---|"]
+    lines += [f"| {c['name']} | {describe(c)} |" for c in corners]
+    lines += ["", "| Crossing | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    failed = []
+    for corner in corners:
+        for bench, extra in BENCHES:
+            if args.benches and bench not in args.benches:
+                continue
+            rows = run(corner["name"], bench, extra, out, args.jobs)
+            if rows is None:
+                failed.append(f"{corner['name']} {bench}")
+                lines.append(f"| {corner['name']} | {bench} | run failed, see {out}/{corner['name']}_{bench}.log "
+                             "| | | | | | | failed |")
+                continue
+            lines += [f"| {corner['name']} | {bench} {row}" for row in rows]
+            print(f"{corner['name']} {bench}: {len(rows)} rows", flush=True)
+
+    if failed:
+        lines += ["", "Runs that failed: " + ", ".join(failed) + "."]
+    pathlib.Path(args.doc).write_text("\n".join(lines) + "\n")
+    if failed:
+        print("failed runs: " + ", ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
