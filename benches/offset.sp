@@ -30,7 +30,6 @@ while step < 14
   * The latch must resolve in the last cycle, otherwise decided fails and the run is void.
   let latched = min(v(xdut.la), v(xdut.lb))
   meas tran decided when latched = 'vdd/2' fall=1 from=21n to=24n
-  let slowest = max(slowest, decided)
   meas tran qlevel find v(q) at=24.5n
 
   if qlevel > vdd/2
@@ -48,6 +47,21 @@ if abs(offset) > 19.9m
 end
 let offset_mv = offset*1000
 echo "offset_mv = $&offset_mv"
-echo "slowest decision at $&slowest s"
+
+* DECISION TIME
+* Timed from the clock edge to the first latch output at half supply, with the input
+* 0.5 mV either side of this sample's own threshold. The slower side is printed.
+foreach side -1 1
+  let drive = (low + high)/2 + $side*0.5m
+  alterparam vos = $&drive
+  reset
+  tran 10p 25n
+  let latched = min(v(xdut.la), v(xdut.lb))
+  meas tran edge when v(clk) = 'vdd/2' rise=3
+  meas tran decided when latched = 'vdd/2' fall=1 from=21n to=24n
+  let slowest = max(slowest, decided - edge)
+end
+let decision_ns = slowest*1e9
+echo "decision_ns = $&decision_ns"
 .endc
 .end

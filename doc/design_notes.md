@@ -22,7 +22,10 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Neutralisation capacitors doubled the kick.** The kick is almost entirely common mode, so cross-coupled capacitors added to it. Hold capacitors (80 fF) on the preamp outputs replaced them.
 - **No room for a cascoded pair.** With the inputs at 1.10 V and vdd at 1.08 V the pair's source sits near 0.68 V, and a cascode with its gate at vdd pushes the pair into triode.
 - **Latch offset of 7.6 mV sigma.** The first latch had small cross-coupled devices, a kick that starved its inputs, and a NAND SR latch whose load followed q. Larger latch devices, a weak tail, inverters and a NOR SR latch brought the comparator to 2.26 mV sigma (offset bench, tt, 30 samples).
-- **Preamp gain 4.2, not 5.** The load was raised to 46 kohm, the longest that keeps the pair saturated with the inputs at 1.10 V and vdd at 1.08 V.
+- **Preamp pair in triode when slow and hot.** At ss, 125 C and vdd 1.08 V with both inputs at 1.10 V, the 46 kohm loads left the pair with 0.04 V of Vds against 0.17 V of Vdsat and a gain of 0.55. One sample never changed its decision within 20 mV and another sat at -15 mV (offset bench, scratch corner ss_hot_low, 30 samples). The pair's threshold is only 0.28 V there, so its outputs would have to sit above about 0.92 V, and no useful load drop gives that. The gain is the load drop times gm/Id, so the loads were cut to 33 kohm (0.2 V drop at tt) and the pair was widened for a higher gm/Id. The gain stays at 4.1 at tt, is 3.0 at ff_hot and about 0.9 in that crossing.
+- **Offset sigma 2.26 mV against the 2.0 mV budget.** Runs with the mismatch of all but some devices switched off (mm_ok=0) split it into the preamp (1.72 mV), the latch input pair (0.90 mV) and the cross-coupled pairs (1.17 mV), all referred to the input (offset bench, tt, vcm 0.68 V, 30 samples). The preamp pair went from 12 to 24 um2 and its loads to 1 um width, the latch input pair from 2 to 3 um2, and the cross-coupled pairs from 0.8 to 4 um2. The preamp alone now gives 1.20 mV.
+- **A larger latch pair tripled the kick.** A 6 um2 latch input pair took the kick into 8 kohm from -10.8 to -31 mV, because its channel charge is drawn from om and op. The pair stays at 3 um2, and the hold capacitors grew to 150 fF (kick deck, tt, -10.4 mV).
+- **Latch too slow at ff_hot.** With the larger latch on the 0.5 um tail, a decision at 0.5 mV took 1.2 ns at ff_hot, and in one sample a bisection step close to the threshold had not resolved 3 ns after the edge, which voided the run. The tail went to 0.7 um, and the slowest decision at ff_hot is now 0.87 ns (offset, ff_hot, 30 samples).
 
 ## OTA
 
