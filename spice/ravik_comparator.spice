@@ -12,7 +12,7 @@ xr2 vdd op vss rppd w=1u l=32u b=3
 * KICK HOLD CAPACITORS
 * The latch inputs draw channel charge from om and op when clk rises. Without these
 * capacitors the outputs drop about 0.3 V together and the pair's drain overlap passes that
-* step to the tap. With them the drop is 0.13 V at tt.
+* step to the tap. With them the drop is 0.11 V at tt.
 xc1 op vdd cap_cmim w=10u l=10u                 ; 150 fF, sized with the latch pair and tail for the kick
 xc2 om vdd cap_cmim w=10u l=10u
 
