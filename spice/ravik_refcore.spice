@@ -51,5 +51,8 @@ xrnva nv vss vss ravik_res19                      ; 0.2 V in two strings, the si
 xrnvb nv vss vss ravik_res19
 
 * START-UP AND READY
+* Until ready_a, a small current into A holds A' some 10 mV above B' at low current, where
+* both branches are equal resistors, so the OTA's offset cannot park the core there.
 xstart vg ready_a vdda vss ravik_startup
+xsi a ready_a vdda vdda sg13_hv_pmos w=0.5u l=120u ; about 0.15 uA at 3.3 V, off once ready
 .ends ravik_refcore

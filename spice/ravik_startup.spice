@@ -10,28 +10,42 @@ xmp s vg sp vdda sg13_hv_pmos w=40u l=1u ng=5     ; M_p, same fingers and units 
 xrn s vss vss ravik_res49                         ; holds S at 0 V in the zero-current state
 xmn t s vss vss sg13_hv_nmos w=4u l=1u            ; M_n
 xrt vdda t vdda rppd w=0.5u l=195u b=9             ; 1 Mohm pull-up, T is defined with no core current
-xms vg t vss vss sg13_hv_nmos w=1u l=4u           ; M_s, pulls vg down while T is high
+xms vg t vss vss sg13_hv_nmos w=1u l=4u           ; M_s, pulls vg down while T high
 
-* READY
-* X falls through R_d into C_d about 0.3 us after the core current and the loop are both up,
-* and rises at once when either drops. vg above Vth,n means the OTA is not railed low, which
-* it is whenever vdda is too low for the core to regulate.
+* CURRENT FLAG
+* T is slow and can rest part-way while the core crawls up, so one inverter decides and
+* every later gate reads its output.
 xpu u t vdda vdda sg13_hv_pmos w=1u l=0.5u
 xnu u t vss vss sg13_hv_nmos w=1u l=0.5u
+xpl low u vdda vdda sg13_hv_pmos w=1u l=0.5u
+xnl low u vss vss sg13_hv_nmos w=1u l=0.5u
+
+* VG RAILED LOW
+* W is high while vg is under about 1.0 V at ss_cold (0.7 V at ff_hot), where the loop has
+* lost vdda or is still climbing out of the rail, so the delay starts only once vg is near
+* its operating point.
+xpw w vg vdda vdda sg13_hv_pmos w=1u l=2u
+xnw w vg vss vss sg13_hv_nmos w=1u l=1u
+
+* READY DELAY
+* A quarter copy of the branch current charges C_d, so the delay is C_d Vth,n / I and
+* follows the loop's own speed over process, temperature and vdda. D is emptied at once
+* while the current is low or vg is railed.
+xrc1 vdda sc1 vdda ravik_res38
+xrc2 sc1 sc vdda ravik_res38
+xpc d vg sc vdda sg13_hv_pmos w=10u l=1u ng=5     ; 2u fingers over 76 units, a quarter of a branch
+xcd d vss cap_cmim w=35u l=35u                    ; C_d, about 0.4 us at tt
+xdl d low vss vss sg13_hv_nmos w=1u l=0.5u
+xdw d w vss vss sg13_hv_nmos w=1u l=0.5u
+xnx x d vss vss sg13_hv_nmos w=2u l=0.5u          ; trips near Vth,n
 xpx x vss vdda vdda sg13_hv_pmos w=0.5u l=8u      ; weak pull-up, about 2 uA
-xna x u na vss sg13_hv_nmos w=2u l=0.5u
-xnv na vg nd vss sg13_hv_nmos w=2u l=0.5u         ; on only while vg is above Vth,n
-xrd nd vss vss rppd w=0.5u l=39u b=4               ; R_d, about 100 kohm
-xcd vdda x cap_cmim w=25u l=25u                   ; C_d to vdda, so X rises with vdda at power-up
-* ready_a = NOR(X, T, W). The delay applies only to the rising edge. A lost core current (T
-* high) or a railed loop (vg low, W high) clears ready_a at once, even at 1.2 V of vdda, where
-* the copies still carry current with vg at ground.
-xpw w vg vdda vdda sg13_hv_pmos w=0.5u l=4u        ; weak PMOS, W trips near vg = 0.7 V
-xnw w vg vss vss sg13_hv_nmos w=2u l=0.5u
-xpr1 rn1 t vdda vdda sg13_hv_pmos w=2u l=0.5u
+
+* READY
+* ready_a = NOR(X, LOW, W), so only its rising edge waits for C_d.
+xpr1 rn1 low vdda vdda sg13_hv_pmos w=2u l=0.5u
 xpr2 rn2 w rn1 vdda sg13_hv_pmos w=2u l=0.5u
 xpr3 ready_a x rn2 vdda sg13_hv_pmos w=2u l=0.5u
 xnr1 ready_a x vss vss sg13_hv_nmos w=1u l=0.5u
-xnr2 ready_a t vss vss sg13_hv_nmos w=1u l=0.5u
+xnr2 ready_a low vss vss sg13_hv_nmos w=1u l=0.5u
 xnr3 ready_a w vss vss sg13_hv_nmos w=1u l=0.5u
 .ends ravik_startup

@@ -17,6 +17,11 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Taps overshoot when the pass devices close.** With the pass devices open the mirror drains sat at the rails and emptied into the ladder (1.43 V peak with a fast pass gate). The mirror outputs are now parked in resistors below ladder level, and rp still ramps over about 100 ns. That cut still reached 1.37 V in the 20 mV range after a dip, because the parks let go when ready_a rose while the pass devices were still open, so the source drain charged towards vdda. The parks now let go only once rp is high, and the highest tap is 1.054 V at every corner (startup, CI).
 - **ready_d rose 30 ns before the LSB was within 5%.** ready_d followed ready_a while rp was still ramping. ready_d now follows rp through a high-threshold inverter and about 0.1 us of delay.
 
+- **Ready delay set by a weak pull-up against R_d.** X fell through R_d against a 0.5u/8u PMOS, so the delay moved with process, temperature and vdda and took 3 us at ss_cold (startup row 1.58 us). A quarter copy of the branch current now charges C_d from 0 V, and an NMOS at Vth,n reads it, so the delay is C_d Vth,n / I. C_d is emptied while the current is low or vg is railed.
+- **Core parked at half current by the OTA offset (offset_up_start, and samples 5 and 8 at tt with 5 mV added).** Near half current the bipolars barely conduct and both branches are equal resistors, so A' - B' is a few millivolts and the OTA offset sets a second operating point there. The OTA balances any current that M_s draws from vg with a tiny input change, so a stronger M_s only moves the margin. A current of about 0.15 uA into A until ready_a now holds A' some 10 mV above B' at that point, and the core starts with 5 mV of offset either way (-3.5% and +4.5%, startup, ss_cold). It lifts the branch current by about 1% until ready_a.
+- **ready_d rose while the LSB was still 5% off after the new delay.** At ss_cold the core now rails vg low during the ramp until vdda allows the operating point, and the loop climbs out over about 0.5 us. W now trips near 1.0 V of vg instead of 0.7 V, so the delay starts when vg is near its operating point, and ready_h waits a further 0.15 us after the parks let go.
+- **Timestep too small at Q1 on the dip at ff_hot** with the start current split over two 60 um PMOS in series. One 0.5u/120u device converges.
+
 ## Comparator
 
 - **Neutralisation capacitors doubled the kick.** The kick is almost entirely common mode, so cross-coupled capacitors added to it. Hold capacitors (80 fF) on the preamp outputs replaced them.
