@@ -12,7 +12,9 @@ Ravik start-up over mismatch: reference, mirrors, ladder and comparator inputs f
 * TRANSIENT TOLERANCES
 * The rppd model's internal branch currents stall the step at breakpoints unless the current
 * and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
-.option abstol=1e-10 vntol=1e-5
+* Sample 3 at tt still stalled at 6.0 us on the floating ladder (node vset) until every node
+* got 1 Tohm to ground, which carries 3 pA at most.
+.option abstol=1e-10 vntol=1e-5 rshunt=1e12
 
 * SUPPLY
 vdda vdda 0 pwl(0 0 1n 0 10.001u {vdda})
