@@ -48,6 +48,8 @@ dc temp 27 -40 -6.7
 let lsb = (v(t15)-v(t1))/14
 let nominal = 0.01*(1+v(range)/v(vdd))
 let cold_error = maximum(abs(lsb/nominal-1))*100
+let cold_high = maximum(lsb/nominal-1)*100
+let cold_low = minimum(lsb/nominal-1)*100
 let cold_max = maximum(lsb)
 let cold_min = minimum(lsb)
 let lsb_27 = lsb[0]
@@ -56,6 +58,8 @@ let branch = @n.xcore.xpa.nsg13_hv_pmos[ids]
 let i_branch_ua = branch[0]*1e6
 print lsb_cold_mv i_branch_ua
 set cold_error = "$&cold_error"
+set cold_high = "$&cold_high"
+set cold_low = "$&cold_low"
 set cold_max = "$&cold_max"
 set cold_min = "$&cold_min"
 set lsb_27 = "$&lsb_27"
@@ -66,10 +70,12 @@ let nominal = 0.01*(1+v(range)/v(vdd))
 let hot_error = maximum(abs(lsb/nominal-1))*100
 let lsb_hot_mv = lsb[10]*1e3
 let error_pct = max(hot_error, $cold_error)
+let high_error_pct = max(maximum(lsb/nominal-1)*100, $cold_high)
+let low_error_pct = min(minimum(lsb/nominal-1)*100, $cold_low)
 let highest = max(maximum(lsb), $cold_max)
 let lowest = min(minimum(lsb), $cold_min)
 let drift_ppm = (highest-lowest)/$lsb_27/165*1e6
 let lsb_27_mv = $lsb_27*1e3
-print lsb_hot_mv lsb_27_mv error_pct drift_ppm
+print lsb_hot_mv lsb_27_mv error_pct high_error_pct low_error_pct drift_ppm
 .endc
 .end
