@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). This table keeps every finding, the fix, the test or run that covers it and its result now. Figures come from the schematic; none comes from an extracted layout or from the model, because neither exists yet. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. Figures come from the schematic; none comes from an extracted layout or from the model, because neither exists yet. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Hold capacitors on the preamp outputs cut the kick 2.5 times at vcm 0.68 V and 4.7 times at 1.10 V. A cascoded pair has no headroom and neutralisation capacitors doubled the common-mode kick (design notes).
      - ramp bench, error of each transition; kick deck
-     - t1 and t15 within 0.125 LSB, the resolution of the ramp, at tt and ss_cold in both ranges and at both setpoints (ramp, CI). The kick of one comparator into 8 kohm is still -10.8 mV at the decision instant (kick deck, tt, one comparator alone), far above the 0.1 LSB budget, but the fifteen kicks settle before the next decision.
+     - t1 and t15 within 0.125 LSB, the resolution of the ramp, at every corner in both ranges and at both setpoints (ramp, CI). With the larger latch and 150 fF hold capacitors the kick of one comparator into 8 kohm is -10.4 mV at the decision instant at tt (-6.5 mV at ss_cold, -11.1 mV at ff_hot; kick deck, one comparator alone). That is far above the 0.1 LSB budget, but the fifteen kicks settle before the next decision. No row judges the residual at the next decision yet.
    * - DR4
      - An L and C break at vg drops the 2 pF load and over-reads the phase margin.
      - serious
@@ -42,7 +42,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - vfb is correct from 0.3 to 1.15 V. The preamp keeps its pair saturated with both inputs at 1.10 V and vdd at 1.08 V.
      - ramp at ss_cold (transitions row); offset bench at 1.10 V in the crossings run
-     - The ramp at ss_cold with vset 0.95 V in the 20 mV range (t15 at 1.08 V) errs by 0.125 LSB at most (ramp, CI). Pair Vds 0.106 V against Vdsat 0.098 V, output common mode 0.787 V (comparator scratch run, ss_cold). The crossings run has not been made.
+     - The ramp at ss_cold with vset 0.95 V in the 20 mV range (t15 at 1.08 V) errs by 0.125 LSB at most (ramp, CI). At vcm 1.10 V the offset sigma is 1.44 mV at ss_cold and 2.38 mV at ff_hot (offset, CI). With vdd at 1.08 V and 125 C the pair is in triode and the sigma is 3.10 mV at ss and 6.54 mV at ff, against 2.5 mV, although every sample decides within 0.9 ns (crossings). Listed open in signoff/pending (crossing_offset_hot_low).
    * - DR6
      - CI of about 47 minutes against the 30-minute aim.
      - serious
@@ -58,9 +58,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR8
      - After a dip to 1.2 V at ss_cold the capacitively held sense node never re-arms.
      - serious
-     - Current-sensing start-up with a defined operating point: M_p copies the branch current into a copy of R_b, M_n pulls T down above the V_BE onset, M_s pulls vg down while T is high.
-     - startup bench: ramp from zero at every corner, dip, start at full vdda
-     - The core re-arms after the dip at every corner; the LSB settles 0.36 to 0.40 us after vdda returns at tt and 1.75 to 1.79 us at ss_cold (startup, CI). The startup row itself is missed at ss_cold (1.53 and 1.58 us) and is listed open.
+     - Current-sensing start-up with a defined operating point: M_p copies the branch current into a copy of R_b, M_n pulls T down above the V_BE onset, M_s pulls vg down while T is high. The ready delay is a quarter copy of the branch current charging C_d, so it follows the loop over process, temperature and vdda.
+     - startup bench: ramp from zero at every corner, dip, start at full vdda; startup row
+     - The core re-arms after the dip at every corner. The startup row is met at every corner, 0.107 us at worst (ff_hot, range low), where the weak pull-up of the first cut gave 1.58 us at ss_cold (startup, CI).
    * - DR9
      - With vdda at 0 V the encoder reports codes near 0 and vset feeds the source mirror's well.
      - serious
@@ -90,16 +90,52 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - M_n senses S = I R_b against its threshold, which lies above the V_BE onset at every temperature, so M_s injects until the bipolars conduct.
      - startup bench, starts with 5 mV of OTA offset either way (rows offset_up_start and offset_down_start)
-     - Both start at tt and ff_hot (-4.6 to +4.2%). At ss_cold the start with the offset raising vg stays near half current, because the railed OTA outpulls M_s; listed open (startup, CI).
+     - Near half current both branches are equal resistors, so the OTA offset sets a second operating point there, and a stronger M_s only moves the margin. About 0.15 uA into A until ready_a now holds A' some 10 mV above B' there. Both offset starts are met at every corner, -4.58% to +4.58% (startup, CI). Over 30 mismatch samples at tt and at ss_cold the start ends within 5% in every sample that converges (row startup_mismatch, CI).
    * - R2
      - ready goes high, and stays high, while vdda is too low for a correct LSB.
      - serious
      - ready_a needs the loop in regulation (vg above about 0.7 V) as well as the current, is cleared at once when either is lost, and ready_d waits for the pass gates.
      - startup bench, time that ready_d is high while the LSB is outside 5% (rows *_ready_early)
-     - 0 us on the ramp from zero at every corner. 0.08 to 0.25 us on the falling edge of the dip, and 0.25 us after a step at ff_hot (startup, CI). Listed open; a vdda level detector is the next step.
+     - 0 us on the ramp from zero and after a step to full vdda at every corner (startup, CI). 0.06 to 0.12 us on the falling edge of the dip (0.12 us at ff_hot), listed open. The LSB leaves 5% within a few nanoseconds of the fall, before any level detector could act (see R4).
    * - R3
      - Rows held on the extracted core are judged in the schematic configuration.
      - serious
      - The rows stay open until signoff/refcore.toml judges the extracted netlist.
      - signoff/pending (extracted_rows)
      - Not built yet: the core has no layout.
+   * - R4
+     - A vdda step of 0.6 V in 100 ns inside the 3.0 to 3.6 V range moves the LSB by up to 22% for about 0.25 us while ready_d stays high. The LSB follows the slew of vdda, about 3.6% per V/us at tt, and the ready circuit sees only the current onset and a railed vg.
+     - serious
+     - None yet. A fall-rate and rise-rate detector on vdda that clears ready_h is a new block, and the supply rejection of the branch sources at a few MHz is not yet understood (moving the 150 fF vg wire load to vdda only brings 22% to 18%).
+     - review deck with a stepped vdda (not in the project); row dip_ready_early for the dip
+     - Open: 0.26 us and 22% at tt, ss_cold and ff_hot (review deck). Edges of 700 ns at tt and 1 us at ss_cold stay within 3.3%. Listed in signoff/pending (supply_slew_ready).
+   * - R5
+     - With 5 mV of OTA offset lowering vg, ready_d rises at 2.85 V of vdda and stays high for 1.37 us at tt while the LSB is 5.15 to 5.35% off on the 10 us ramp. The final error is 4.23%.
+     - moderate
+     - None yet. The ramp's 0.33 V/us adds about 0.9% to the offset's 4.2% (R4); the OTA offset sigma is about 1.2 mV, so 5 mV is an extreme case.
+     - startup bench, offset_down case (no row judges its early time)
+     - Open: 1.37 us at tt, 0.10 us at ss_cold (startup, review run). Listed in signoff/pending (offset_down_ready_early).
+   * - R6
+     - When ready_a falls, the pass devices open about 2 ns before ready_d falls, because ready_d goes through rpl, ready_h and the down-shifter, so one sample at 100 MS/s can be taken with the LSB wrong.
+     - moderate
+     - None yet. ready_d must fall from ready_a directly, ahead of the pass devices.
+     - review deck that pulls ready_a low in pulses; slow brown-out
+     - Open: 2.2 to 2.7 ns of ready_d high with the LSB off by 97% (review deck, tt and ss_cold). Listed in signoff/pending (ready_fall_race).
+   * - R7
+     - At ss, -40 C, bcs passives, vdda 3.6 V and vdd 1.32 V in the 10 mV range, the offset_down case of the startup bench stops with a time step too small at node vset, so the bench gives no figure there.
+     - minor
+     - Same convergence fault as the start-up over mismatch (R8).
+     - startup bench at that crossing
+     - Open (review run). Listed with startup_mismatch in signoff/pending.
+   * - R8
+     - Start-up over mismatch: one of 60 runs (ss_cold, sample 13) stops with a time step too small at node vset, the floating ladder, so row startup_mismatch cannot be judged.
+     - moderate
+     - See signoff/pending.
+     - startup_mc bench, 30 samples at tt and at ss_cold (row startup_mismatch)
+     - The start ends within 5% in the 59 runs that converge, -3.5 to +4.6% (startup_mc).
+   * - R9
+     - The LSB is used untrimmed, and over 30 mismatch samples at tt it spreads by 1.85% sigma (range low), so three sigma is about 6.3% against 5%. The bipolars (the kit gives each npn13G2 about 10% area mismatch whatever its size), the resistors, the OTA and the branch sources all take part.
+     - serious
+     - See signoff/pending and the design notes.
+     - lsb bench, rows lsb_mismatch_high and lsb_mismatch_low, 30 samples at tt, both ranges
+     - Open.
