@@ -39,6 +39,31 @@ xmirror vg vc ready_a range top bot nb ready_d vdda vdd 0 ravik_mirror
 xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_ladder
 xwvg vg 0 cparasitic c=150f
 
+* WIRE LOADS
+* The wire capacitance of the converter's top level, so the nets here load the core as they will
+* on the chip.
+xwvc vc 0 cparasitic c=100f
+xwnb nb 0 cparasitic c=80f
+xwvfb vfb 0 cparasitic c=80f
+xwvset vset 0 cparasitic c=30f
+xwtop top 0 cparasitic c=30f
+xwbot bot 0 cparasitic c=30f
+xwt1 t1 0 cparasitic c=10f
+xwt2 t2 0 cparasitic c=10f
+xwt3 t3 0 cparasitic c=10f
+xwt4 t4 0 cparasitic c=10f
+xwt5 t5 0 cparasitic c=10f
+xwt6 t6 0 cparasitic c=10f
+xwt7 t7 0 cparasitic c=10f
+xwt8 t8 0 cparasitic c=10f
+xwt9 t9 0 cparasitic c=10f
+xwt10 t10 0 cparasitic c=10f
+xwt11 t11 0 cparasitic c=10f
+xwt12 t12 0 cparasitic c=10f
+xwt13 t13 0 cparasitic c=10f
+xwt14 t14 0 cparasitic c=10f
+xwt15 t15 0 cparasitic c=10f
+
 * COMPARATOR LOADS
 xc1 vfb t1 clk nb q1 vdd 0 ravik_comparator
 xc2 vfb t2 clk nb q2 vdd 0 ravik_comparator

@@ -12,8 +12,7 @@ Ravik start-up over mismatch: reference, mirrors, ladder and comparator inputs f
 * TRANSIENT TOLERANCES
 * The rppd model's internal branch currents stall the step at breakpoints unless the current
 * and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
-* Sample 3 at tt still stalled at 6.0 us on the floating ladder (node vset) until every node
-* got 1 Tohm to ground, which carries 3 pA at most.
+* Every node also has 1 Tohm to ground (3 pA at most), kept from an earlier stall at tt.
 .option abstol=1e-10 vntol=1e-5 rshunt=1e12
 
 * SUPPLY
@@ -33,6 +32,31 @@ xcore vg vg vc ready_a vdda 0 ravik_refcore
 xmirror vg vc ready_a range top bot nb ready_d vdda vdd 0 ravik_mirror
 xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_ladder
 xwvg vg 0 cparasitic c=150f
+
+* WIRE LOADS
+* The wire capacitance of the converter's top level, so the nets here load the core as they will
+* on the chip.
+xwvc vc 0 cparasitic c=100f
+xwnb nb 0 cparasitic c=80f
+xwvfb vfb 0 cparasitic c=80f
+xwvset vset 0 cparasitic c=30f
+xwtop top 0 cparasitic c=30f
+xwbot bot 0 cparasitic c=30f
+xwt1 t1 0 cparasitic c=10f
+xwt2 t2 0 cparasitic c=10f
+xwt3 t3 0 cparasitic c=10f
+xwt4 t4 0 cparasitic c=10f
+xwt5 t5 0 cparasitic c=10f
+xwt6 t6 0 cparasitic c=10f
+xwt7 t7 0 cparasitic c=10f
+xwt8 t8 0 cparasitic c=10f
+xwt9 t9 0 cparasitic c=10f
+xwt10 t10 0 cparasitic c=10f
+xwt11 t11 0 cparasitic c=10f
+xwt12 t12 0 cparasitic c=10f
+xwt13 t13 0 cparasitic c=10f
+xwt14 t14 0 cparasitic c=10f
+xwt15 t15 0 cparasitic c=10f
 
 * COMPARATOR LOADS
 xc1 vfb t1 clk nb q1 vdd 0 ravik_comparator
