@@ -12,7 +12,7 @@ Ravik start-up over mismatch: reference, mirrors, ladder and comparator inputs f
 * TRANSIENT TOLERANCES
 * The rppd model's internal branch currents stall the step at breakpoints unless the current
 * and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
-* Every node also has 1 Tohm to ground (3 pA at most), kept from an earlier stall at tt.
+* Every node also has 1 Tohm to ground, which carries 3 pA at most.
 .option abstol=1e-10 vntol=1e-5 rshunt=1e12
 
 * SUPPLY
