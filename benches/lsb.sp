@@ -39,6 +39,15 @@ xc13 vfb t13 clk nb q13 vdd 0 ravik_comparator
 xc14 vfb t14 clk nb q14 vdd 0 ravik_comparator
 xc15 vfb t15 clk nb q15 vdd 0 ravik_comparator
 
+* OPERATING POINT
+* The sweep starts from the core's normal state at 27 C. Without the node set and the higher
+* iteration limits, Newton fails in some mismatch samples, and the transient operating point
+* that ngspice falls back on can land in a wrong state.
+* rshunt gives the internal nodes of the rppd strings a path, which clears a singular matrix.
+.nodeset v(vg)=1.96 v(vc)=0.99 v(xcore.a)=0.665 v(xcore.b)=0.665 v(xcore.e2)=0.61
+.nodeset v(xcore.ap)=0.89 v(xcore.bp)=0.89 v(nb)=0.40
+.option itl1=500 itl2=1000 rshunt=1e12
+
 .save v(t1) v(t15) v(range) v(vdd) @n.xcore.xpa.nsg13_hv_pmos[ids]
 
 .control

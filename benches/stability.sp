@@ -24,6 +24,13 @@ vprobe vg vgo dc 0 ac 1
 iprobe 0 vg dc 0 ac 0
 xwvg vg 0 cparasitic c=150f
 
+* OPERATING POINT
+* Starts from the core's normal state, as in the lsb bench, so Newton needs no transient
+* operating point at -40 C.
+.nodeset v(vg)=1.96 v(vc)=0.99 v(xcore.a)=0.665 v(xcore.b)=0.665 v(xcore.e2)=0.61
+.nodeset v(xcore.ap)=0.89 v(xcore.bp)=0.89 v(nb)=0.40
+.option itl1=500 rshunt=1e12
+
 * CONVERTER CORE
 xcore vg vgo vc ready_a vdda 0 ravik_refcore
 xmirror vg vc ready_a range top bot nb ready_d vdda vdd 0 ravik_mirror

@@ -22,14 +22,15 @@ def describe(corner):
             f"{corner['temp']} C, passives {passives}")
 
 
-def run(corner, bench, extra, out, jobs):
+def run(corner, bench, extra, out, jobs, collect):
     folder = out / corner / bench
-    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", str(jobs),
-               "--out", str(folder)] + extra
-    result = subprocess.run(command, capture_output=True, text=True)
-    (out / f"{corner}_{bench}.log").write_text(result.stdout + result.stderr)
+    if not collect:
+        command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", str(jobs),
+                   "--out", str(folder)] + extra
+        result = subprocess.run(command, capture_output=True, text=True)
+        (out / f"{corner}_{bench}.log").write_text(result.stdout + result.stderr)
     table = folder / "spec" / "table.md"
-    if result.returncode != 0 or not table.exists():
+    if not table.exists():
         return None
     rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
     if not rows:
@@ -44,6 +45,7 @@ def main():
     parser.add_argument("--doc", default="doc/crossings.md")
     parser.add_argument("--only", nargs="*", help="corner names, for a partial run")
     parser.add_argument("--benches", nargs="*", help="bench names, for a partial run")
+    parser.add_argument("--collect", action="store_true", help="write the table from earlier runs in --out")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -63,7 +65,7 @@ def main():
         for bench, extra in BENCHES:
             if args.benches and bench not in args.benches:
                 continue
-            rows = run(corner["name"], bench, extra, out, args.jobs)
+            rows = run(corner["name"], bench, extra, out, args.jobs, args.collect)
             if rows is None:
                 failed.append(f"{corner['name']} {bench}")
                 lines.append(f"| {corner['name']} | {bench} | run failed, see {out}/{corner['name']}_{bench}.log "

@@ -124,15 +124,15 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R7
      - At ss, -40 C, bcs passives, vdda 3.6 V and vdd 1.32 V in the 10 mV range, the offset_down case of the startup bench stops with a time step too small at node vset, so the bench gives no figure there.
      - minor
-     - Same convergence fault as the start-up over mismatch (R8).
-     - startup bench at that crossing
-     - Open (review run). Listed with startup_mismatch in signoff/pending.
+     - Same convergence fault as the start-up over mismatch (R8), with the same bench fix.
+     - startup bench at crossing ss_cold_bcs_high
+     - See doc/crossings.md.
    * - R8
-     - Start-up over mismatch: one of 60 runs (ss_cold, sample 13) stops with a time step too small at node vset, the floating ladder, so row startup_mismatch cannot be judged.
+     - Start-up over mismatch: one of 60 runs (ss_cold, sample 13) stopped with a time step too small at node vset, so row startup_mismatch could not be judged.
      - moderate
-     - See signoff/pending.
+     - The whole Newton solution turned NaN at one exact sequence of steps, and vset was only the first node not held by a source. The start-up benches now carry the top level's wire loads (vset, top, bot, taps, vc, nb, vfb), which moves every converged figure by under 0.002 points. The device that returned the NaN is not known.
      - startup_mc bench, 30 samples at tt and at ss_cold (row startup_mismatch)
-     - The start ends within 5% in the 59 runs that converge, -3.5 to +4.6% (startup_mc).
+     - Every run converges and every sample ends within 5%, worst 4.57% (ss_cold sample 6; startup_mc, convergence runs). At ff_hot, as information, -4.80 to +4.83%. A second draw at ss_cold (seed 2) gives one sample at +7.01%, which is the LSB spread of R9 rather than a failed start.
    * - R9
      - The LSB is used untrimmed, and over 30 mismatch samples at tt it spreads by 1.85% sigma (range low), so three sigma is about 6.3% against 5%. The bipolars (the kit gives each npn13G2 about 10% area mismatch whatever its size), the resistors, the OTA and the branch sources all take part.
      - serious

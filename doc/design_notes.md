@@ -9,6 +9,10 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Operating point stalled in gmin and source stepping.** The npn13G2 model's self-heating node returned NaN on the way out of the zero-current state. Self-heating is off in all nine bipolars (selft=0); at 4 uA it is worth under 0.05 K.
 - **Singular matrix in the degeneration strings.** The strings at vdda sat over the substrate, 3 V beyond the rppd model's limit. They now lie in an N-well on vdda (bn = vdda).
 - **Start-up released before the bipolars conducted (second review, case 1).** A tenth of nominal current leaves both branches as equal resistors, where only the OTA offset decides. M_n now compares a full copy of the branch current in a copy of R_b (S = I R_b) against its own threshold, which sits above the V_BE onset at every temperature, so M_s injects until the bipolars carry current. With 5 mV of OTA offset either way the core still starts, and the LSB ends at -3.9% and +4.2% (startup bench, tt).
+- **LSB spread of 1.85% sigma over mismatch (three sigma about 6.3%, rows lsb_mismatch_high and lsb_mismatch_low).** Runs with one group's mismatch on at a time split it into the bipolars (1.89%), the resistors (1.41%), the OTA (about 1.1%), the branch sources (0.79%) and the mirror copies (0.20%), at tt over 15 samples each. The kit gives each npn13G2 about 10% area mismatch whatever its emitter size, so only more devices help. A current mismatch between the branches times R_a is an offset at the OTA inputs, so it counts about four times in the LSB. Three cuts were tried and none is in the design:
+  - Four copies of each branch (Q1:Q2 4:32, four strings per resistor, a 480 um2 OTA pair) gave 1.44% sigma but 6.01% and -5.55% at three sigma, with four times the resistor instances, which would have doubled the ramp's CPU time.
+  - Six copies met both rows in range low (3.56% and -4.75%), but the stability bench found no operating point at ff_hot and -40 C.
+  - Q1:Q2 as 4:32 at the same branch current, resistor units of 2u by 15.35u instead of 1u by 7.5u (four times the area at the same instance count), R_a of 11 units, R_2 of 7 and a 360 um2 OTA pair gave 1.3% sigma, and 5.56% at three sigma in range low. A 1% longer unit centred the spread (4.03% and -4.45%) but moved the start with 5 mV of OTA offset at ff_hot to -5.1%. That cut also gives the core a unit of another shape than the ladder's, so the ratio R_seg/R_b would move with the passives' corners, and it was not run at ss_cold or ff_hot.
 
 ## Ready and pass devices
 
@@ -48,3 +52,4 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Slow ready at ss_cold.** The weak pull-up on X is nearly as strong as the stack through R_d there, so X falls over some 3 us and the startup row is missed (1.58 us). A faster pass-gate chain did not help, because X is the limit (scratch run, ss_cold).
 - **Timestep too small at vset in one start-up sample** (startup_mc, ss_cold sample 13 at 9.42 us, and tt sample 3 at 6.0 us before that). With ngdebug set, ngspice reports every node of the Newton solution as NaN, so a device evaluation failed and vset is named only because it is the first node not held by a source. At ss_cold it came on the edge of ready_a, where rpb falls in under 2 ns and the channel charge of xprp and xnrp pulls rp to -0.1 V, which kicks the ladder through the pass devices while it still hangs from vset alone. At tt it came in a quiet 10 ns step with the pass devices off, so no circuit event is common to both. The NaN belongs to one exact sequence of steps: 1 fF on vset, a pause and resume of the run at 9.4 us, or the resized comparators each removed it, and every such run ends at -1.88%. The start-up benches now carry the top level's wire loads, which converge in all 60 runs and move no sample by more than 0.0015 points of LSB error (startup_mc, tt and ss_cold, 30 samples). In the startup bench the loads add at most 0.014 us to a settling time and move no peak tap by more than 0.1 mV, and every row keeps its verdict (tt, ss_cold and ff_hot). The 1 Tohm shunt on every node of startup_mc did not prevent the NaN at ss_cold, and tt sample 3 now converges without it. This does not rule out the NaN at another sample or seed, because its device is not yet known.
 - **A ramp run took 10 to 15 CPU minutes.** Three causes, found by profiling a 16-cycle ramp at tt (matrix load, that is device evaluation, took 203 of its 258 s). The d_cosim encoder is an XSPICE device, and ngspice then sets trtol to 1 for the whole circuit, which doubles the steps of every clocked cycle. With no maximum step on the .tran line ngspice caps the step at the 1 ns print step, so the 5 us power-up cost 5000 points. And reltol was the project's 1e-4. The ramp decks now set xtrtol to 7, cap the step at 10 ns and run at reltol 3e-4, which took one run at ss_cold (range high, vset 0.95 V) from 661 s to 274 s of wall time with two other ramps and three block benches beside it on 8 cores. xtrtol and the step cap alone gave 386 s with every code equal; reltol 3e-4 moved t2 from 0 to 0.125 LSB, one step of the ramp. At 1e-3 the step collapsed in Q1 at the first clock edge.
+- **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
