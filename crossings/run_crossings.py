@@ -29,13 +29,23 @@ def run(corner, bench, extra, out, jobs, collect):
                    "--out", str(folder)] + extra
         result = subprocess.run(command, capture_output=True, text=True)
         (out / f"{corner}_{bench}.log").write_text(result.stdout + result.stderr)
+        (folder / "commit.txt").write_text(commit() + "\n")
     table = folder / "spec" / "table.md"
-    if not table.exists():
+    stamp = folder / "commit.txt"
+    if not table.exists() or not stamp.exists():
         return None
     rows = [line for line in table.read_text().splitlines()[2:] if line.startswith("|")]
     if not rows:
         return None
-    return rows
+    return [f"{stamp.read_text().strip()} {row}" for row in rows]
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
 def main():
@@ -56,10 +66,11 @@ def main():
              "`make crossings`, which calls `signoff sim` on crossings/ravik_crossings.toml. The rows",
              "and their verdicts are signoff's own table for that run, copied unchanged. The offset",
              "bench ran 30 mismatch samples at each crossing, the other benches ran without mismatch.",
+             "Each row names the commit that its run simulated.",
              "", "| Crossing | Conditions |", "|---|---|"]
     lines += [f"| {c['name']} | {describe(c)} |" for c in corners]
-    lines += ["", "| Crossing | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "| Crossing | Bench | Commit | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     failed = []
     for corner in corners:
         for bench, extra in BENCHES:
@@ -69,9 +80,9 @@ def main():
             if rows is None:
                 failed.append(f"{corner['name']} {bench}")
                 lines.append(f"| {corner['name']} | {bench} | run failed, see {out}/{corner['name']}_{bench}.log "
-                             "| | | | | | | failed |")
+                             "| | | | | | | | failed |")
                 continue
-            lines += [f"| {corner['name']} | {bench} {row}" for row in rows]
+            lines += [f"| {corner['name']} | {bench} | {row}" for row in rows]
             print(f"{corner['name']} {bench}: {len(rows)} rows", flush=True)
 
     if failed:

@@ -136,6 +136,6 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R9
      - The LSB is used untrimmed, and over 30 mismatch samples at tt it spreads by 1.85% sigma (range low), so three sigma is about 6.3% against 5%. The bipolars (the kit gives each npn13G2 about 10% area mismatch whatever its size), the resistors, the OTA and the branch sources all take part.
      - serious
-     - See signoff/pending and the design notes.
+     - None in the design yet. Three cuts were tried (design notes): four and six copies of each branch, and Q1:Q2 as 4:32 with resistor units of four times the area. The best gave 4.03% and -4.45% in range low, but moved a start with OTA offset out of 5% and gave the core a unit of another shape than the ladder's.
      - lsb bench, rows lsb_mismatch_high and lsb_mismatch_low, 30 samples at tt, both ranges
-     - Open.
+     - Open: 6.63% (range low) and -6.69% (range high) at three sigma, every sample converging since the bench sets its operating point near the normal state (lsb, 30 samples, tt). Listed in signoff/pending.
