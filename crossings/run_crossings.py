@@ -7,7 +7,8 @@ import sys
 import tomllib
 
 CONFIG = pathlib.Path("crossings/ravik_crossings.toml")
-BENCHES = [("offset", ["--samples", "30"]), ("lsb", []), ("startup", []), ("stability", [])]
+BENCHES = [("offset", ["--samples", "30"]), ("lsb", ["--samples", "0"]), ("startup", ["--samples", "0"]),
+           ("stability", ["--samples", "0"])]
 SIGNOFF_CORNERS = {"tt", "ss_cold", "ff_hot"}
 
 

@@ -108,7 +108,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - None yet. A fall-rate and rise-rate detector on vdda that clears ready_h is a new block, and the supply rejection of the branch sources at a few MHz is not yet understood (moving the 150 fF vg wire load to vdda only brings 22% to 18%).
      - review deck with a stepped vdda (not in the project); row dip_ready_early for the dip
-     - Open: 0.26 us and 22% at tt, ss_cold and ff_hot (review deck). Edges of 700 ns at tt and 1 us at ss_cold stay within 3.3%. Listed in signoff/pending (supply_slew_ready).
+     - Open: 0.26 us and 22% at tt, ss_cold and ff_hot (review deck). Edges of 700 ns at tt and 1 us at ss_cold stay within 3.3%. The same slew keeps the LSB more than 1% off while the 10 us ramp goes on to 3.6 V, so the startup row reads 1.52 us at tt with vdda at 3.6 V (crossings). Listed in signoff/pending (supply_slew_ready, crossing_startup_vdda_high).
    * - R5
      - With 5 mV of OTA offset lowering vg, ready_d rises at 2.85 V of vdda and stays high for 1.37 us at tt while the LSB is 5.15 to 5.35% off on the 10 us ramp. The final error is 4.23%.
      - moderate
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - Same convergence fault as the start-up over mismatch (R8), with the same bench fix.
      - startup bench at crossing ss_cold_bcs_high
-     - See doc/crossings.md.
+     - Open: the wire loads do not help there, and the run stops with a time step too small in Q1 at 6.28 us (crossings). Listed in signoff/pending (crossing_startup_no_figure).
    * - R8
      - Start-up over mismatch: one of 60 runs (ss_cold, sample 13) stopped with a time step too small at node vset, so row startup_mismatch could not be judged.
      - moderate
