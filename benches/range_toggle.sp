@@ -17,9 +17,7 @@ Ravik range toggle: range rises while converting a fixed vfb, encoder in d_cosim
 * TRANSIENT TOLERANCES
 * The rppd model's internal branch currents stall the step at breakpoints unless the current
 * and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
-* reltol is 3e-4 here against the project's 1e-4. It cuts the run by 30% and moved one
-* transition by one ramp step at ss_cold. At 1e-3 the step collapses in Q1 at the first edge.
-.option abstol=1e-10 vntol=1e-5 reltol=3e-4
+.option abstol=1e-10 vntol=1e-5
 
 * SUPPLIES
 * The run starts from power-up, since the whole converter has no reliable DC operating
