@@ -69,9 +69,7 @@ aenc [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 dready drst dclk]
 + [oready ounder oover ocode3 ocode2 ocode1 ocode0] encoder
 aout [oready ounder oover ocode3 ocode2 ocode1 ocode0] [ready under over code3 code2 code1 code0] to_analog
 
-* The step is capped at 10 ns, not at the 1 ns print step that ngspice takes by default,
-* so the power-up costs a few hundred points instead of 5000.
-.tran 1n {ramp_end+3*period} 0 10n
+.tran 1n {ramp_end+3*period}
 .save v(ready) v(under) v(over) v(code3) v(code2) v(code1) v(code0) v(vdda) v(vdd) i(vdda) i(vdd)
 
 .control

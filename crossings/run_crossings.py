@@ -67,7 +67,9 @@ def main():
              "`make crossings`, which calls `signoff sim` on crossings/ravik_crossings.toml. The rows",
              "and their verdicts are signoff's own table for that run, copied unchanged. The offset",
              "bench ran 30 mismatch samples at each crossing, the other benches ran without mismatch.",
-             "Each row names the commit that its run simulated.",
+             "Each row names the commit that its run simulated. The runs were made in parts with the",
+             "script's --benches and --only options and collected with --collect. A bench marked not run",
+             "was not run to its end at that crossing.",
              "", "| Crossing | Conditions |", "|---|---|"]
     lines += [f"| {c['name']} | {describe(c)} |" for c in corners]
     lines += ["", "| Crossing | Bench | Commit | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
@@ -78,6 +80,9 @@ def main():
             if args.benches and bench not in args.benches:
                 continue
             rows = run(corner["name"], bench, extra, out, args.jobs, args.collect)
+            if rows is None and args.collect and not (out / corner["name"] / bench).exists():
+                lines.append(f"| {corner['name']} | {bench} | not run | | | | | | | | not run |")
+                continue
             if rows is None:
                 failed.append(f"{corner['name']} {bench}")
                 lines.append(f"| {corner['name']} | {bench} | run failed, see {out}/{corner['name']}_{bench}.log "

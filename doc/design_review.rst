@@ -46,9 +46,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR6
      - CI of about 47 minutes against the 30-minute aim.
      - serious
-     - 128 samples, bisection inside one run, faults aimed at short benches. The ramp holds the clock low while the reference starts, because every clocked cycle costs seconds.
+     - 128 samples, bisection inside one run, faults aimed at short benches (lsb and stability). The ramp holds the clock low while the reference starts. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when the d_cosim encoder is present, and the ladder segments are single kit devices with m.
      - CPU time of one ramp at tt and ss_cold; CI wall time
-     - One ramp took about 7 CPU minutes at tt and at ss_cold, over the 6-minute budget (ramp, CI, one thread a run). CI took 1757 s on 8 cores (.ci/run on a clean clone).
+     - xtrtol cut a 16-cycle ramp at tt from 259 to 173 s of CPU with every code equal (profiling runs). A full ramp at ss_cold took 661 s of wall time with other runs beside it before the change, over the 6-minute budget. A step cap and a looser reltol reached 274 s but made the step collapse at the first clock edges with the larger comparator, so they are out (design notes). The time of the full ramp with xtrtol alone and the CI wall time are measured by the CI run of this commit.
    * - DR7
      - V_BE and the zero-TC ratio taken from the wrong device.
      - serious

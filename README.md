@@ -21,45 +21,43 @@ The LSB sets the controller's loop gain, so it comes from a resistor-compensated
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet and the model is not built) and from the signoff run of signoff/ravik.toml that .ci/run makes, unless a row names another run. CI ran tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_hot (1.32 V, 3.6 V, 125 C).
+Every figure comes from the schematic (no block is drawn yet and the model is not built). The three corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_hot (1.32 V, 3.6 V, 125 C). Each figure names its bench run: "CI" is the signoff run that .ci/run makes, and the other runs are `signoff sim` runs of the same bench on the design as it stands, made while the blocks were changed.
+
+| Row | Limit | Figure (worst) | Where, run | Status |
+|---|---|---|---|---|
+| transitions_tt, transitions | 0.5 LSB | 0.125 LSB | tt, both ranges, vset 0.95 V (ramp, tt run after the comparator change); 0.125 LSB at every corner before it (CI) | met |
+| transitions_200msps (stretch) | 0.5 LSB | 0.25 LSB | ss_cold and ff_hot, range low (CI, before the comparator change) | met |
+| power | 3.0 mW | 1.23 mW | tt, range high, vset 0.95 V (ramp, tt run after the comparator change) | met |
+| offset_sigma | 2.5 mV | 1.69 mV | tt, vcm 1.10 V, 30 samples (1.68 mV at 0.68 V) (offset) | met |
+| lsb_accuracy | 5% | 0.83% | ss_cold (lsb; 0.35% at tt) | met |
+| lsb_drift | 200 ppm/C | 20.5 ppm/C | tt, range low, vset 0.95 V (lsb) | met |
+| lsb_drift_stretch (stretch) | 100 ppm/C | 20.5 ppm/C | tt (lsb) | met |
+| startup | 1 us | 0.107 us | ff_hot, range low (startup; 0.007 us at ss_cold, 0 at tt) | met |
+| phase_margin | 55 deg | 61.1 deg | ff_hot, 125 C (stability; 65.7 to 70.0 at tt, 69.4 to 74.6 at ss_cold) | met |
+| model_agreement, encoder_*, flow_* | | no bench yet | | pending |
+
+The project's own rows (benches startup, startup_mc, vdda_off, offset, lsb):
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| transitions_tt | 0.5 LSB | 0.125 LSB | tt, both ranges, vset 0.85 and 0.95 V | met |
-| transitions | 0.5 LSB | 0.125 LSB | all three corners, both ranges, both setpoints | met |
-| transitions_200msps (stretch) | 0.5 LSB | 0.25 LSB | ss_cold and ff_hot, range low | met |
-| power | 3.0 mW | 0.999 mW | tt, range high, vset 0.95 V | met |
-| offset_sigma | 2.5 mV | 2.26 mV | tt, vcm 1.10 V, 30 samples (2.24 mV at 0.68 V) | met |
-| lsb_accuracy | 5% | 0.83% | ss_cold, range low, vset 0.95 V | met |
-| lsb_drift | 200 ppm/C | 20.5 ppm/C | tt, range low, vset 0.95 V | met |
-| lsb_drift_stretch (stretch) | 100 ppm/C | 20.5 ppm/C | tt | met |
-| startup | 1 us | 1.58 us | ss_cold, range high (0 us at tt and ff_hot) | missed, pending |
-| phase_margin | 55 deg | 61.4 deg | ff_hot, 125 C (66.0 to 70.4 at tt, 69.7 to 74.9 at ss_cold) | met |
-| model_agreement, encoder_*, flow_* | | no bench yet | | pending |
+| vdda_off_vset_current | 1 uA | 0.009 uA | tt | met |
+| vdda_off_outputs | 0.5 | 0 (ready, code and flags low) | tt | met |
+| ramp_peak_tap, dip_peak_tap, step_peak_tap | 1.32 V | 1.058 V | every corner | met |
+| ramp_ready_early, step_ready_early | 0 us | 0 us | every corner | met |
+| dip_ready_early | 0 us | 0.12 us | ff_hot, range high | missed, pending |
+| offset_up_start, offset_down_start | -5 to 5% | -4.58% and 4.58% | ff_hot and ss_cold | met |
+| startup_mismatch | -5 to 5%, every sample | 4.57% | ss_cold sample 6, 30 samples at tt and at ss_cold | met |
+| offset_mean | -1 to 1 mV | 0.33 mV | tt, vcm 1.10 V, 30 samples | met |
+| offset_sigma_corners | 2.5 mV | 2.38 mV | ff_hot, vcm 1.10 V (1.44 mV at ss_cold) | met |
+| decision_time | 1.5 ns | 0.87 ns | ff_hot, every sample | met |
+| lsb_mismatch_high | 5% | 6.63% | tt, range low, mean plus 3 sigma of 30 samples | missed, pending |
+| lsb_mismatch_low | -5% | -6.69% | tt, range high, mean minus 3 sigma | missed, pending |
 
-The transitions at tt, in LSB of the nominal LSB (ramp, CI). Every error is positive, and the worst is named.
+The crossings of the specification's ranges beyond the three corners are in doc/crossings.md (make crossings). Three cases miss a row there and stand in signoff/pending: the comparator's offset with vdd at 1.08 V and 125 C (6.54 mV at ff), the startup row with vdda ending at 3.6 V (1.52 us at tt), and one start-up case at ss, -40 C and 3.6 V that gives no figure.
 
-| Range, vset | t1 to t15 | Worst |
-|---|---|---|
-| 10 mV, 0.85 V | 0.125 on t1 to t4 and t11 to t15, 0 on t5 to t10 | t1, 0.125 |
-| 10 mV, 0.95 V | 0 on t1 to t10, 0.125 on t11 to t15 | t11, 0.125 |
-| 20 mV, 0.85 V | 0.125 on t1 to t6 and t10 to t15, 0 on t7 to t9 | t1, 0.125 |
-| 20 mV, 0.95 V | 0.125 on t1 to t5 and t11 to t15, 0 on t6 to t10 | t1, 0.125 |
+## CPU time
 
-The project's own rows hold the review's power-up cases (startup and vdda_off benches, CI):
-
-| Row | Limit | Figure (worst) | Status |
-|---|---|---|---|
-| vdda_off_vset_current | 1 uA | 0.009 uA | met |
-| vdda_off_outputs | 0.5 | 0 (ready, code and flags low) | met |
-| ramp_peak_tap, dip_peak_tap, step_peak_tap | 1.32 V | 1.051, 1.051, 1.054 V | met |
-| ramp_ready_early | 0 us | 0 us | met |
-| dip_ready_early | 0 us | 0.25 us, ff_hot | missed, pending |
-| step_ready_early | 0 us | 0.25 us, ff_hot | missed, pending |
-| offset_up_start | -5 to 5% | -100% (no start), ss_cold | missed, pending |
-| offset_down_start | -5 to 5% | 4.58%, ss_cold | met |
-
-One ramp run takes about 7 CPU minutes at tt and at ss_cold, against the budget of 6. The whole CI took 1757 s (29.3 minutes) on 8 cores, against the aim of 30 minutes, and ended SIGNOFF OPEN. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
+The ramp sets the CI time, because signoff runs its 18 points in waves of eight. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when an XSPICE device is present. On a 16-cycle ramp at tt this cut the CPU time from 259 to 173 s with every code equal. Before this change one full ramp took 661 s of wall time at ss_cold with other runs beside it on 8 cores, over the budget of 6 minutes; the time of a full ramp with xtrtol alone is measured by the next CI run. A 10 ns step cap and a looser reltol brought it to 274 s but made the step collapse at the first clock edges with the larger comparator (design notes), so neither is in. The earlier CI on a clean clone took 1757 s on 8 cores. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
 
 ## Using it
 
@@ -70,7 +68,7 @@ make ramp      # converts at typical and prints every transition
 make test      # the project's own tests: transition finder and encoder in d_cosim
 ```
 
-`make lsb`, `make offset`, `make startup` and `make stability` run the other benches at tt (`CORNER=ss_cold` picks another corner). `.ci/run` installs what it needs, builds from source, runs `make test`, then `signoff run` on each configuration in signoff/.
+`make lsb`, `make offset`, `make startup` and `make stability` run the other benches at tt (`CORNER=ss_cold` picks another corner). `make crossings` runs the short benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about two CPU hours). `.ci/run` installs what it needs, builds from source, runs `make test`, then `signoff run` on each configuration in signoff/.
 
 ## Sign-off
 
