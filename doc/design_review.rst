@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - 128 samples, bisection inside one run, faults aimed at short benches (lsb and stability). The ramp holds the clock low while the reference starts. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when the d_cosim encoder is present, and the ladder segments are single kit devices with m.
      - CPU time of one ramp at tt and ss_cold; CI wall time
-     - xtrtol cut a 16-cycle ramp at tt from 259 to 173 s of CPU with every code equal (profiling runs). A full ramp at ss_cold took 661 s of wall time with other runs beside it before the change, over the 6-minute budget. A step cap and a looser reltol reached 274 s but made the step collapse at the first clock edges with the larger comparator, so they are out (design notes). The time of the full ramp with xtrtol alone and the CI wall time are measured by the CI run of this commit.
+     - xtrtol cut a 16-cycle ramp at tt from 259 to 173 s of CPU with every code equal (profiling runs). A full ramp at ss_cold took 661 s of wall time with other runs beside it before the change, over the 6-minute budget. A step cap and a looser reltol reached 274 s but made the step collapse at the first clock edges with the larger comparator, so they are out (design notes). In CI on a clean clone each full ramp took 422 to 464 s of wall time with seven other runs beside it (7.0 minutes at tt, up to 7.7 at ss_cold), so the 6-minute budget is still missed, and the whole CI took 2598 s on 8 cores.
    * - DR7
      - V_BE and the zero-TC ratio taken from the wrong device.
      - serious

@@ -25,9 +25,10 @@ Every figure comes from the schematic (no block is drawn yet and the model is no
 
 | Row | Limit | Figure (worst) | Where, run | Status |
 |---|---|---|---|---|
-| transitions_tt, transitions | 0.5 LSB | 0.125 LSB | tt, both ranges, vset 0.95 V (ramp, tt run after the comparator change); 0.125 LSB at every corner before it (CI) | met |
-| transitions_200msps (stretch) | 0.5 LSB | 0.25 LSB | ss_cold and ff_hot, range low (CI, before the comparator change) | met |
-| power | 3.0 mW | 1.23 mW | tt, range high, vset 0.95 V (ramp, tt run after the comparator change) | met |
+| transitions_tt | 0.5 LSB | 0.125 LSB | tt, both ranges, both setpoints (ramp, CI) | met |
+| transitions | 0.5 LSB | 0.25 LSB | ss_cold, range low, both setpoints (ramp, CI); 0.125 LSB at tt and ff_hot | met |
+| transitions_200msps (stretch) | 0.5 LSB | 0.25 LSB | every corner, range low (ramp, CI) | met |
+| power | 3.0 mW | 1.23 mW | tt, range high (ramp, CI) | met |
 | offset_sigma | 2.5 mV | 1.69 mV | tt, vcm 1.10 V, 30 samples (1.68 mV at 0.68 V) (offset) | met |
 | lsb_accuracy | 5% | 0.83% | ss_cold (lsb; 0.35% at tt) | met |
 | lsb_drift | 200 ppm/C | 20.5 ppm/C | tt, range low, vset 0.95 V (lsb) | met |
@@ -57,7 +58,7 @@ The crossings of the specification's ranges beyond the three corners are in doc/
 
 ## CPU time
 
-The ramp sets the CI time, because signoff runs its 18 points in waves of eight. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when an XSPICE device is present. On a 16-cycle ramp at tt this cut the CPU time from 259 to 173 s with every code equal. Before this change one full ramp took 661 s of wall time at ss_cold with other runs beside it on 8 cores, over the budget of 6 minutes; the time of a full ramp with xtrtol alone is measured by the next CI run. A 10 ns step cap and a looser reltol brought it to 274 s but made the step collapse at the first clock edges with the larger comparator (design notes), so neither is in. The earlier CI on a clean clone took 1757 s on 8 cores. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
+The ramp sets the CI time, because signoff runs its 18 points in waves of eight. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when an XSPICE device is present. On a 16-cycle ramp at tt this cut the CPU time from 259 to 173 s with every code equal. In CI on a clean clone (8 cores) each full ramp took 422 to 464 s of wall time with seven other runs beside it: about 7.0 minutes at tt and 7.3 to 7.7 minutes at ss_cold, against the budget of 6 minutes, which is still missed. A 10 ns step cap and a looser reltol brought one run to 274 s but made the step collapse at the first clock edges with the larger comparator (design notes), so neither is in. The whole CI on a clean clone took 2598 s (43.3 minutes, 329 CPU minutes) on 8 cores, over the aim of 30 minutes, and ended SIGNOFF FAIL only because the planted nulling-resistor fault crashed its bench instead of failing its row; that fault now stands in signoff/pending as a listed miss. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
 
 ## Using it
 
