@@ -25,10 +25,14 @@ iprobe 0 vg dc 0 ac 0
 xwvg vg 0 cparasitic c=150f
 
 * OPERATING POINT
-* Starts from the core's normal state, as in the lsb bench, so Newton needs no transient
-* operating point at -40 C.
-.nodeset v(vg)=1.96 v(vc)=0.99 v(xcore.a)=0.665 v(xcore.b)=0.665 v(xcore.e2)=0.61
-.nodeset v(xcore.ap)=0.89 v(xcore.bp)=0.89 v(nb)=0.40
+* Starts from the normal state, so Newton needs no transient operating point at -40 C, where
+* the fallback can stop with a time step too small. The values are those of the converged
+* operating point at 27 C, with the supplies and range taken from the corner.
+.nodeset v(vg)={vdda-1.35} v(vc)=1.0 v(xcore.a)=0.70 v(xcore.b)=0.70 v(xcore.e2)=0.65
+.nodeset v(xcore.ap)=1.15 v(xcore.bp)=1.15 v(nb)=0.42 v(ready_a)={vdda} v(ready_d)={vdd}
+.nodeset v(xcore.xstart.d)={vdda} v(xcore.xstart.s)=1.04 v(xcore.xstart.t)=0.014
+.nodeset v(xmirror.rp)={vdda} v(xmirror.rh)={range*(vdda-0.2)} v(top)={0.976+0.076*range}
+.nodeset v(bot)={0.815-0.085*range}
 .option itl1=500 rshunt=1e12
 
 * CONVERTER CORE
