@@ -32,7 +32,8 @@ xwvg vg 0 cparasitic c=150f
 .nodeset v(xcore.ap)=1.15 v(xcore.bp)=1.15 v(nb)=0.42 v(ready_a)={vdda} v(ready_d)={vdd}
 .nodeset v(xcore.xstart.d)={vdda} v(xcore.xstart.s)=1.04 v(xcore.xstart.t)=0.014
 .nodeset v(xmirror.rp)={vdda} v(xmirror.rh)={range*(vdda-0.2)} v(top)={0.976+0.076*range}
-.nodeset v(bot)={0.815-0.085*range}
+.nodeset v(bot)={0.815-0.085*range} v(xmirror.rhb)={(1-range)*vdda} v(xmirror.rangeb)={(1-range)*vdd}
+.nodeset v(xmirror.ready_h)={vdda} v(xmirror.rpl)=0 v(xmirror.yd)=0
 .option itl1=500 rshunt=1e12
 
 * CONVERTER CORE
