@@ -107,12 +107,14 @@ was not run to its end at that crossing.
 | ss_cold_bcs_high | startup | 8d8d619 | time ready_d is high while the LSB is outside 5%, start at full vdda | at most 0 |  | us |  |  |  | not measured |
 | ss_cold_bcs_high | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset raising vg | at least -5, at most 5 |  | % |  |  |  | not measured |
 | ss_cold_bcs_high | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset lowering vg | at least -5, at most 5 |  | % |  |  |  | not measured |
-| ss_cold_bcs_high | stability | not run | | | | | | | | not run |
+| ss_cold_bcs_high | stability | 3ee061d | phase margin of the reference loop around the OTA | at least 55 | 62.085 | deg | ss_cold_bcs_high range=0 temp=125 | 62.085 | 65.751 | met on the schematic |
 | ff_hot_wcs | offset | f2abcbc | comparator input offset sigma, no trim, at both ends of the ladder's common-mode range | at most 2.5 | 2.0335 | mV | ff_hot_wcs vcm=1.1, sigma of 30 samples | 1.9615 | 2.0335 | met on the schematic |
 | ff_hot_wcs | offset | f2abcbc | comparator systematic input offset, mean of the mismatch samples, both ends of the common-mode range | at least -1, at most 1 | 0.48258 | mV | ff_hot_wcs vcm=1.1, mean of 30 samples | 0.37516 | 0.48258 | met on the schematic |
 | ff_hot_wcs | offset | f2abcbc | comparator input offset sigma, no trim, at the slow cold and fast hot corners | at most 2.5 | 2.0335 | mV | ff_hot_wcs vcm=1.1, sigma of 30 samples | 1.9615 | 2.0335 | met on the schematic |
 | ff_hot_wcs | offset | f2abcbc | comparator decision from the clock edge, input 0.5 mV beyond the sample's own threshold | at most 1.5 | 0.85375 | ns | ff_hot_wcs vcm=1.1 sample 27 | 0.70341 | 0.85375 | met on the schematic |
-| ff_hot_wcs | lsb | not run | | | | | | | | not run |
+| ff_hot_wcs | lsb | 50995f0 | untrimmed LSB within 5% of 10.0 mV and 20.0 mV over -40 to 125 C | at most 5 | 0.9277 | % | ff_hot_wcs range=0 vset=0.95 | 0.71073 | 0.9277 | met on the schematic |
+| ff_hot_wcs | lsb | 50995f0 | LSB drift by the box method, -40 to 125 C | at most 200 | 9.2216 | ppm/C | ff_hot_wcs range=1 vset=0.85 | 8.3001 | 9.2216 | met on the schematic |
+| ff_hot_wcs | lsb | 50995f0 | LSB drift by the box method, -40 to 125 C, stretch goal | at most 100 | 9.2216 | ppm/C | ff_hot_wcs range=1 vset=0.85 | 8.3001 | 9.2216 | met on the schematic (stretch) |
 | ff_hot_wcs | startup | 8d8d619 | LSB within 1% of final, after vdda reaches 3.0 V on a 10 us ramp from zero | at most 1 | 1.6747 | us | ff_hot_wcs range=0 | 1.6737 | 1.6747 | missed on the schematic |
 | ff_hot_wcs | startup | 8d8d619 | highest tap voltage on the vdda ramp from zero (DR10) | at most 1.32 | 1.052 | V | ff_hot_wcs range=1 | 0.976 | 1.052 | met on the schematic |
 | ff_hot_wcs | startup | 8d8d619 | highest tap voltage through a dip of vdda to 1.2 V for 2 us (DR8, DR10) | at most 1.32 | 1.0537 | V | ff_hot_wcs range=1 | 0.97691 | 1.0537 | met on the schematic |
@@ -122,12 +124,14 @@ was not run to its end at that crossing.
 | ff_hot_wcs | startup | 8d8d619 | time ready_d is high while the LSB is outside 5%, start at full vdda | at most 0 | 0 | us | ff_hot_wcs range=0 | 0 | 0 | met on the schematic |
 | ff_hot_wcs | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset raising vg | at least -5, at most 5 | -3.3796 | % | ff_hot_wcs range=1 | -3.3796 | -3.2883 | met on the schematic |
 | ff_hot_wcs | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset lowering vg | at least -5, at most 5 | 4.7043 | % | ff_hot_wcs range=0 | 4.5974 | 4.7043 | met on the schematic |
-| ff_hot_wcs | stability | not run | | | | | | | | not run |
+| ff_hot_wcs | stability | 50995f0 | phase margin of the reference loop around the OTA | at least 55 | 69.069 | deg | ff_hot_wcs range=0 temp=125 | 69.069 | 74.016 | met on the schematic |
 | tt_low | offset | f2abcbc | comparator input offset sigma, no trim, at both ends of the ladder's common-mode range | at most 2.5 | 1.852 | mV | tt_low vcm=1.1, sigma of 30 samples | 1.6418 | 1.852 | met on the schematic |
 | tt_low | offset | f2abcbc | comparator systematic input offset, mean of the mismatch samples, both ends of the common-mode range | at least -1, at most 1 | 0.53361 | mV | tt_low vcm=1.1, mean of 30 samples | 0.257 | 0.53361 | met on the schematic |
 | tt_low | offset | f2abcbc | comparator input offset sigma, no trim, at the slow cold and fast hot corners | at most 2.5 | 1.852 | mV | tt_low vcm=1.1, sigma of 30 samples | 1.6418 | 1.852 | met on the schematic |
 | tt_low | offset | f2abcbc | comparator decision from the clock edge, input 0.5 mV beyond the sample's own threshold | at most 1.5 | 0.6487 | ns | tt_low vcm=0.68 sample 27 | 0.57428 | 0.6487 | met on the schematic |
-| tt_low | lsb | not run | | | | | | | | not run |
+| tt_low | lsb | 50995f0 | untrimmed LSB within 5% of 10.0 mV and 20.0 mV over -40 to 125 C | at most 5 | 0.34404 | % | tt_low range=0 vset=0.95 | 0.2076 | 0.34404 | met on the schematic |
+| tt_low | lsb | 50995f0 | LSB drift by the box method, -40 to 125 C | at most 200 | 20.479 | ppm/C | tt_low range=0 vset=0.95 | 19.532 | 20.479 | met on the schematic |
+| tt_low | lsb | 50995f0 | LSB drift by the box method, -40 to 125 C, stretch goal | at most 100 | 20.479 | ppm/C | tt_low range=0 vset=0.95 | 19.532 | 20.479 | met on the schematic (stretch) |
 | tt_low | startup | 8d8d619 | LSB within 1% of final, after vdda reaches 3.0 V on a 10 us ramp from zero | at most 1 | -0 | us | tt_low range=0 | -0 | -0 | met on the schematic |
 | tt_low | startup | 8d8d619 | highest tap voltage on the vdda ramp from zero (DR10) | at most 1.32 | 1.0512 | V | tt_low range=1 | 0.97564 | 1.0512 | met on the schematic |
 | tt_low | startup | 8d8d619 | highest tap voltage through a dip of vdda to 1.2 V for 2 us (DR8, DR10) | at most 1.32 | 1.0518 | V | tt_low range=1 | 0.97601 | 1.0518 | met on the schematic |
@@ -137,12 +141,14 @@ was not run to its end at that crossing.
 | tt_low | startup | 8d8d619 | time ready_d is high while the LSB is outside 5%, start at full vdda | at most 0 | 0 | us | tt_low range=0 | 0 | 0 | met on the schematic |
 | tt_low | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset raising vg | at least -5, at most 5 | -3.8738 | % | tt_low range=1 | -3.8738 | -3.7734 | met on the schematic |
 | tt_low | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset lowering vg | at least -5, at most 5 | 4.2252 | % | tt_low range=0 | 4.1088 | 4.2252 | met on the schematic |
-| tt_low | stability | not run | | | | | | | | not run |
+| tt_low | stability | 50995f0 | phase margin of the reference loop around the OTA | at least 55 | 65.608 | deg | tt_low range=0 temp=125 | 65.608 | 69.81 | met on the schematic |
 | tt_high | offset | f2abcbc | comparator input offset sigma, no trim, at both ends of the ladder's common-mode range | at most 2.5 | 1.7206 | mV | tt_high vcm=1.1, sigma of 30 samples | 1.7107 | 1.7206 | met on the schematic |
 | tt_high | offset | f2abcbc | comparator systematic input offset, mean of the mismatch samples, both ends of the common-mode range | at least -1, at most 1 | 0.36092 | mV | tt_high vcm=1.1, mean of 30 samples | 0.32104 | 0.36092 | met on the schematic |
 | tt_high | offset | f2abcbc | comparator input offset sigma, no trim, at the slow cold and fast hot corners | at most 2.5 | 1.7206 | mV | tt_high vcm=1.1, sigma of 30 samples | 1.7107 | 1.7206 | met on the schematic |
 | tt_high | offset | f2abcbc | comparator decision from the clock edge, input 0.5 mV beyond the sample's own threshold | at most 1.5 | 0.50911 | ns | tt_high vcm=0.68 sample 27 | 0.45774 | 0.50911 | met on the schematic |
-| tt_high | lsb | not run | | | | | | | | not run |
+| tt_high | lsb | 3ee061d | untrimmed LSB within 5% of 10.0 mV and 20.0 mV over -40 to 125 C | at most 5 | 0.34798 | % | tt_high range=0 vset=0.95 | 0.19909 | 0.34798 | met on the schematic |
+| tt_high | lsb | 3ee061d | LSB drift by the box method, -40 to 125 C | at most 200 | 20.405 | ppm/C | tt_high range=0 vset=0.95 | 19.379 | 20.405 | met on the schematic |
+| tt_high | lsb | 3ee061d | LSB drift by the box method, -40 to 125 C, stretch goal | at most 100 | 20.405 | ppm/C | tt_high range=0 vset=0.95 | 19.379 | 20.405 | met on the schematic (stretch) |
 | tt_high | startup | 8d8d619 | LSB within 1% of final, after vdda reaches 3.0 V on a 10 us ramp from zero | at most 1 | 1.5224 | us | tt_high range=0 | 0.95413 | 1.5224 | missed on the schematic |
 | tt_high | startup | 8d8d619 | highest tap voltage on the vdda ramp from zero (DR10) | at most 1.32 | 1.0513 | V | tt_high range=1 | 0.97562 | 1.0513 | met on the schematic |
 | tt_high | startup | 8d8d619 | highest tap voltage through a dip of vdda to 1.2 V for 2 us (DR8, DR10) | at most 1.32 | 1.0531 | V | tt_high range=1 | 0.97655 | 1.0531 | met on the schematic |
@@ -152,12 +158,14 @@ was not run to its end at that crossing.
 | tt_high | startup | 8d8d619 | time ready_d is high while the LSB is outside 5%, start at full vdda | at most 0 | 0 | us | tt_high range=0 | 0 | 0 | met on the schematic |
 | tt_high | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset raising vg | at least -5, at most 5 | -3.8675 | % | tt_high range=1 | -3.8675 | -3.7693 | met on the schematic |
 | tt_high | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset lowering vg | at least -5, at most 5 | 4.2293 | % | tt_high range=0 | 4.1153 | 4.2293 | met on the schematic |
-| tt_high | stability | not run | | | | | | | | not run |
+| tt_high | stability | 3ee061d | phase margin of the reference loop around the OTA | at least 55 | 65.814 | deg | tt_high range=0 temp=125 | 65.814 | 70.231 | met on the schematic |
 | tt_vdd_low_vdda_high | offset | f2abcbc | comparator input offset sigma, no trim, at both ends of the ladder's common-mode range | at most 2.5 | 1.852 | mV | tt_vdd_low_vdda_high vcm=1.1, sigma of 30 samples | 1.6418 | 1.852 | met on the schematic |
 | tt_vdd_low_vdda_high | offset | f2abcbc | comparator systematic input offset, mean of the mismatch samples, both ends of the common-mode range | at least -1, at most 1 | 0.53361 | mV | tt_vdd_low_vdda_high vcm=1.1, mean of 30 samples | 0.257 | 0.53361 | met on the schematic |
 | tt_vdd_low_vdda_high | offset | f2abcbc | comparator input offset sigma, no trim, at the slow cold and fast hot corners | at most 2.5 | 1.852 | mV | tt_vdd_low_vdda_high vcm=1.1, sigma of 30 samples | 1.6418 | 1.852 | met on the schematic |
 | tt_vdd_low_vdda_high | offset | f2abcbc | comparator decision from the clock edge, input 0.5 mV beyond the sample's own threshold | at most 1.5 | 0.6487 | ns | tt_vdd_low_vdda_high vcm=0.68 sample 27 | 0.57428 | 0.6487 | met on the schematic |
-| tt_vdd_low_vdda_high | lsb | not run | | | | | | | | not run |
+| tt_vdd_low_vdda_high | lsb | 3ee061d | untrimmed LSB within 5% of 10.0 mV and 20.0 mV over -40 to 125 C | at most 5 | 0.34798 | % | tt_vdd_low_vdda_high range=0 vset=0.95 | 0.19909 | 0.34798 | met on the schematic |
+| tt_vdd_low_vdda_high | lsb | 3ee061d | LSB drift by the box method, -40 to 125 C | at most 200 | 20.405 | ppm/C | tt_vdd_low_vdda_high range=0 vset=0.95 | 19.379 | 20.405 | met on the schematic |
+| tt_vdd_low_vdda_high | lsb | 3ee061d | LSB drift by the box method, -40 to 125 C, stretch goal | at most 100 | 20.405 | ppm/C | tt_vdd_low_vdda_high range=0 vset=0.95 | 19.379 | 20.405 | met on the schematic (stretch) |
 | tt_vdd_low_vdda_high | startup | 8d8d619 | LSB within 1% of final, after vdda reaches 3.0 V on a 10 us ramp from zero | at most 1 | 1.5224 | us | tt_vdd_low_vdda_high range=0 | 0.9543 | 1.5224 | missed on the schematic |
 | tt_vdd_low_vdda_high | startup | 8d8d619 | highest tap voltage on the vdda ramp from zero (DR10) | at most 1.32 | 1.0511 | V | tt_vdd_low_vdda_high range=1 | 0.97563 | 1.0511 | met on the schematic |
 | tt_vdd_low_vdda_high | startup | 8d8d619 | highest tap voltage through a dip of vdda to 1.2 V for 2 us (DR8, DR10) | at most 1.32 | 1.0528 | V | tt_vdd_low_vdda_high range=1 | 0.97655 | 1.0528 | met on the schematic |
@@ -167,12 +175,14 @@ was not run to its end at that crossing.
 | tt_vdd_low_vdda_high | startup | 8d8d619 | time ready_d is high while the LSB is outside 5%, start at full vdda | at most 0 | 0 | us | tt_vdd_low_vdda_high range=0 | 0 | 0 | met on the schematic |
 | tt_vdd_low_vdda_high | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset raising vg | at least -5, at most 5 | -3.8675 | % | tt_vdd_low_vdda_high range=1 | -3.8675 | -3.7693 | met on the schematic |
 | tt_vdd_low_vdda_high | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset lowering vg | at least -5, at most 5 | 4.2293 | % | tt_vdd_low_vdda_high range=0 | 4.1153 | 4.2293 | met on the schematic |
-| tt_vdd_low_vdda_high | stability | not run | | | | | | | | not run |
+| tt_vdd_low_vdda_high | stability | 3ee061d | phase margin of the reference loop around the OTA | at least 55 | 65.814 | deg | tt_vdd_low_vdda_high range=0 temp=125 | 65.814 | 70.146 | met on the schematic |
 | tt_vdd_high_vdda_low | offset | f2abcbc | comparator input offset sigma, no trim, at both ends of the ladder's common-mode range | at most 2.5 | 1.7206 | mV | tt_vdd_high_vdda_low vcm=1.1, sigma of 30 samples | 1.7107 | 1.7206 | met on the schematic |
 | tt_vdd_high_vdda_low | offset | f2abcbc | comparator systematic input offset, mean of the mismatch samples, both ends of the common-mode range | at least -1, at most 1 | 0.36092 | mV | tt_vdd_high_vdda_low vcm=1.1, mean of 30 samples | 0.32104 | 0.36092 | met on the schematic |
 | tt_vdd_high_vdda_low | offset | f2abcbc | comparator input offset sigma, no trim, at the slow cold and fast hot corners | at most 2.5 | 1.7206 | mV | tt_vdd_high_vdda_low vcm=1.1, sigma of 30 samples | 1.7107 | 1.7206 | met on the schematic |
 | tt_vdd_high_vdda_low | offset | f2abcbc | comparator decision from the clock edge, input 0.5 mV beyond the sample's own threshold | at most 1.5 | 0.50911 | ns | tt_vdd_high_vdda_low vcm=0.68 sample 27 | 0.45774 | 0.50911 | met on the schematic |
-| tt_vdd_high_vdda_low | lsb | not run | | | | | | | | not run |
+| tt_vdd_high_vdda_low | lsb | 3ee061d | untrimmed LSB within 5% of 10.0 mV and 20.0 mV over -40 to 125 C | at most 5 | 0.34404 | % | tt_vdd_high_vdda_low range=0 vset=0.95 | 0.2076 | 0.34404 | met on the schematic |
+| tt_vdd_high_vdda_low | lsb | 3ee061d | LSB drift by the box method, -40 to 125 C | at most 200 | 20.479 | ppm/C | tt_vdd_high_vdda_low range=0 vset=0.95 | 19.532 | 20.479 | met on the schematic |
+| tt_vdd_high_vdda_low | lsb | 3ee061d | LSB drift by the box method, -40 to 125 C, stretch goal | at most 100 | 20.479 | ppm/C | tt_vdd_high_vdda_low range=0 vset=0.95 | 19.532 | 20.479 | met on the schematic (stretch) |
 | tt_vdd_high_vdda_low | startup | 8d8d619 | LSB within 1% of final, after vdda reaches 3.0 V on a 10 us ramp from zero | at most 1 | -0 | us | tt_vdd_high_vdda_low range=0 | -0 | -0 | met on the schematic |
 | tt_vdd_high_vdda_low | startup | 8d8d619 | highest tap voltage on the vdda ramp from zero (DR10) | at most 1.32 | 1.0513 | V | tt_vdd_high_vdda_low range=1 | 0.97567 | 1.0513 | met on the schematic |
 | tt_vdd_high_vdda_low | startup | 8d8d619 | highest tap voltage through a dip of vdda to 1.2 V for 2 us (DR8, DR10) | at most 1.32 | 1.052 | V | tt_vdd_high_vdda_low range=1 | 0.97599 | 1.052 | met on the schematic |
@@ -182,4 +192,4 @@ was not run to its end at that crossing.
 | tt_vdd_high_vdda_low | startup | 8d8d619 | time ready_d is high while the LSB is outside 5%, start at full vdda | at most 0 | 0 | us | tt_vdd_high_vdda_low range=0 | 0 | 0 | met on the schematic |
 | tt_vdd_high_vdda_low | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset raising vg | at least -5, at most 5 | -3.8738 | % | tt_vdd_high_vdda_low range=1 | -3.8738 | -3.7734 | met on the schematic |
 | tt_vdd_high_vdda_low | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset lowering vg | at least -5, at most 5 | 4.2252 | % | tt_vdd_high_vdda_low range=0 | 4.1088 | 4.2252 | met on the schematic |
-| tt_vdd_high_vdda_low | stability | not run | | | | | | | | not run |
+| tt_vdd_high_vdda_low | stability | 3ee061d | phase margin of the reference loop around the OTA | at least 55 | 65.608 | deg | tt_vdd_high_vdda_low range=0 temp=125 | 65.608 | 69.866 | met on the schematic |
