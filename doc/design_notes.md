@@ -52,5 +52,6 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Slow ready at ss_cold.** The weak pull-up on X is nearly as strong as the stack through R_d there, so X falls over some 3 us and the startup row is missed (1.58 us). A faster pass-gate chain did not help, because X is the limit (scratch run, ss_cold).
 - **Timestep too small at vset in one start-up sample** (startup_mc, ss_cold sample 13 at 9.42 us, and tt sample 3 at 6.0 us before that). With ngdebug set, ngspice reports every node of the Newton solution as NaN, so a device evaluation failed and vset is named only because it is the first node not held by a source. At ss_cold it came on the edge of ready_a, where rpb falls in under 2 ns and the channel charge of xprp and xnrp pulls rp to -0.1 V, which kicks the ladder through the pass devices while it still hangs from vset alone. At tt it came in a quiet 10 ns step with the pass devices off, so no circuit event is common to both. The NaN belongs to one exact sequence of steps: 1 fF on vset, a pause and resume of the run at 9.4 us, or the resized comparators each removed it, and every such run ends at -1.88%. The start-up benches now carry the top level's wire loads, which converge in all 60 runs and move no sample by more than 0.0015 points of LSB error (startup_mc, tt and ss_cold, 30 samples). In the startup bench the loads add at most 0.014 us to a settling time and move no peak tap by more than 0.1 mV, and every row keeps its verdict (tt, ss_cold and ff_hot). The 1 Tohm shunt on every node of startup_mc did not prevent the NaN at ss_cold, and tt sample 3 now converges without it. This does not rule out the NaN at another sample or seed, because its device is not yet known.
 - **A ramp run took 10 to 15 CPU minutes.** Profiling a 16-cycle ramp at tt showed that matrix load, that is device evaluation, took 203 of its 258 s. The d_cosim encoder is an XSPICE device, and ngspice then sets trtol to 1 for the whole circuit, which doubles the steps of every clocked cycle. The ramp decks now set xtrtol back to 7, which took that short ramp from 259 to 173 s of CPU with every code equal. Two further cuts were tried and taken out again. A 10 ns cap on the step (ngspice otherwise caps it at the 1 ns print step, so the 5 us power-up costs 5000 points) and a reltol of 3e-4 took one full run at ss_cold from 661 to 274 s of wall time with other runs beside it, but with the larger comparator the step collapsed near the first clock edges at tt and ff_hot in two CI runs (with and without the looser reltol), while 40-cycle test ramps with xtrtol alone ran through at both points.
+- **Ramp still over its CPU budget of 6 minutes.** Two more cuts were measured on one ramp (range low, vset 0.85 V, fclk 100 MHz) with other runs beside it. A power-up of 3 us in place of 5 us (ready_d rises at 1.75 us and the ladder span is within 0.5% at 1.86 us at ss_cold) saved only 2.5% of CPU (522 to 509 s at ss_cold), because the clock is held low there and the steps are cheap. A reltol of 2e-4 in the ramp deck cut the CPU by 25% at ss_cold (522 to 391 s) and 17% at tt (441 to 365 s) with every code of every cycle equal, but at ff_hot, range high, vset 0.95 V the run stopped with a time step too small at 6.09 us. Neither cut is in.
 - **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
