@@ -1,0 +1,284 @@
+import os
+
+import pya
+
+LIBRARY = 'SG13_dev'
+
+# LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+METAL5 = (67, 0)
+TOP_METAL1 = (126, 0)
+
+WIRE = 0.3          # Metal1 and Metal2 wires and via pads
+RISER_PITCH = 0.8
+PIN_PITCH = 1.4     # pin squares are 1 um wide
+
+
+# DRAWING PRIMITIVES
+
+def box(cell, layer, x0, y0, x1, y1):
+    index = cell.layout().layer(*layer)
+    cell.shapes(index).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def pcell(cell, name, x, y, params, rotation=0):
+    variant = cell.layout().create_cell(name, LIBRARY, params)
+    cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(rotation, False, x, y)))
+    return variant
+
+
+def shapes_of(variant, layer, x, y):
+    index = variant.layout().layer(*layer)
+    found = []
+    it = variant.begin_shapes_rec(index)
+    while not it.at_end():
+        if not it.shape().is_text():
+            found.append(it.shape().dbbox().transformed(it.dtrans()).moved(x, y))
+        it.next()
+    return sorted(found, key=lambda b: (b.left, b.bottom))
+
+
+def via1(cell, x, y):
+    half = WIRE / 2
+    box(cell, METAL1, x - half, y - half, x + half, y + half)
+    box(cell, METAL2, x - half, y - half, x + half, y + half)
+    box(cell, VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def hwire(cell, layer, x0, x1, y):
+    box(cell, layer, x0 - WIRE / 2, y - WIRE / 2, x1 + WIRE / 2, y + WIRE / 2)
+
+
+def vwire(cell, layer, x, y0, y1):
+    box(cell, layer, x - WIRE / 2, y0 - WIRE / 2, x + WIRE / 2, y1 + WIRE / 2)
+
+
+def pin(cell, name, x, y, labels):
+    box(cell, METAL2, x - 0.5, y, x + 0.5, y + 1.0)
+    box(cell, METAL2_PIN, x - 0.5, y, x + 0.5, y + 1.0)
+    via1(cell, x, y + 0.5)
+    if labels:
+        index = cell.layout().layer(*METAL2_TEXT)
+        cell.shapes(index).insert(pya.DText(name, pya.DTrans(x, y + 0.5)))
+
+
+def microns(value):
+    return '%gu' % value
+
+
+# TRANSISTOR ROWS
+
+def mos(cell, kind, x, y, w, l, ng):
+    """Place one PCell transistor and return its source/drain strips and gates."""
+    variant = pcell(cell, kind, x, y, {'w': microns(w), 'l': microns(l), 'ng': ng})
+    return shapes_of(variant, METAL1, x, y), shapes_of(variant, GATPOLY, x, y)
+
+
+def gate_head(cell, gate, side):
+    # One contact on a poly extension beyond the thick-oxide edge of the channel.
+    xc = gate.center().x
+    if side == 'top':
+        y0, yc = gate.top, gate.top + 0.32
+    else:
+        y0, yc = gate.bottom, gate.bottom - 0.32
+    box(cell, GATPOLY, gate.left, y0, gate.right, yc + (0.15 if side == 'top' else -0.15))
+    box(cell, CONT, xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    box(cell, METAL1, xc - 0.15, yc - 0.15, xc + 0.15, yc + 0.15)
+    return xc, yc
+
+
+class Tracks:
+    """Horizontal Metal2 tracks of one block, each ending on its net's Metal1 riser."""
+
+    def __init__(self, cell, risers):
+        self.cell = cell
+        self.risers = risers
+        self.taps = {}
+        self.riser_taps = {net: [] for net in risers}
+
+    def tap(self, net, x, y):
+        via1(self.cell, x, y)
+        self.taps.setdefault((net, y), []).append(x)
+
+    def strips(self, strips, nets, track_y):
+        for strip, net in zip(strips, nets):
+            if net in track_y:
+                self.tap(net, strip.center().x, track_y[net])
+
+    def gates(self, gates, nets, track_y, side):
+        for gate, net in zip(gates, nets):
+            xc, yc = gate_head(self.cell, gate, side)
+            vwire(self.cell, METAL1, xc, yc, track_y[net])
+            self.tap(net, xc, track_y[net])
+
+    def draw(self):
+        for (net, y), xs in self.taps.items():
+            x0, x1 = min(xs), max(xs)
+            if net in self.risers:
+                x0 = min(x0, self.risers[net])
+                via1(self.cell, self.risers[net], y)
+                self.riser_taps[net].append(y)
+            hwire(self.cell, METAL2, x0, x1, y)
+        for net, ys in self.riser_taps.items():
+            if ys:
+                vwire(self.cell, METAL1, self.risers[net], min(ys), max(ys))
+
+
+def strips_to(cell, strips, nets, net, y):
+    """Run the strips of one net in Metal1 to a rail at height y."""
+    for strip, name in zip(strips, nets):
+        if name == net:
+            box(cell, METAL1, strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
+
+
+def cover(cell, layer, boxes, margin_x, margin_y):
+    x0 = min(b.left for b in boxes) - margin_x
+    x1 = max(b.right for b in boxes) + margin_x
+    y0 = min(b.bottom for b in boxes) - margin_y
+    y1 = max(b.top for b in boxes) + margin_y
+    box(cell, layer, x0, y0, x1, y1)
+
+
+# OTA
+
+def draw_ota(layout, labels=True):
+    cell = layout.create_cell('ravik_ota')
+
+    # channel of risers, pins first
+    pin_nets = ['vdda', 'out', 'inp', 'inm', 'ibias']
+    inner_nets = ['first', 'mirror', 'tail']
+    risers = {net: 0.7 + PIN_PITCH * i for i, net in enumerate(pin_nets)}
+    x = risers[pin_nets[-1]] + 1.0
+    for net in inner_nets:
+        risers[net] = x
+        x += RISER_PITCH
+    left = x + 1.0
+    tracks = Tracks(cell, risers)
+
+    # bottom substrate rail
+    rail_y = 0.2
+    rail_width = 48.0
+    pcell(cell, 'ptap1', left, rail_y, {'w': microns(rail_width), 'l': '1u'})
+
+    # BIAS ROW: Xbias, Xtail, Xsink
+    row_y = 2.6
+    x = left + 0.5
+    nets_bias = ['vss', 'ibias'] * 2 + ['vss']
+    nets_tail = ['vss', 'tail'] * 2
+    nets_sink = ['vss', 'out'] * 2 + ['vss']
+    bias_row = []
+    for ng, nets in [(4, nets_bias), (3, nets_tail), (4, nets_sink)]:
+        strips, gates = mos(cell, 'nmosHV', x, row_y, 10.0 * ng, 3.0, ng)
+        strips_to(cell, strips, nets, 'vss', rail_y + 0.5)
+        tracks.strips(strips, nets, {'ibias': row_y + 2.5, 'tail': row_y + 5.0, 'out': row_y + 7.5})
+        tracks.gates(gates, ['ibias'] * ng, {'ibias': row_y + 11.2}, 'top')
+        bias_row += strips + gates
+        x = strips[-1].right + 1.7
+    cover(cell, THICK_OXIDE, bias_row, 0.6, 0.9)
+
+    # second substrate rail, joined to the first at the right
+    rail2_y = 15.2
+    pcell(cell, 'ptap1', left, rail2_y, {'w': microns(rail_width), 'l': '1u'})
+    vwire(cell, METAL1, left + rail_width - 0.5, rail_y + 0.5, rail2_y + 0.5)
+
+    # INPUT PAIR: dummy, Xinp Xinm Xinm Xinp in pairs of fingers, dummy
+    row_y = 17.6
+    pitch = 3.0 + 0.38
+    x0 = left + 0.5
+    pair = []
+    strips, gates = mos(cell, 'nmosHV', x0, row_y, 10.0, 3.0, 1)
+    pair_strips, pair_gates = strips, gates
+    for k in range(4):
+        strips, gates = mos(cell, 'nmosHV', x0 + pitch * (1 + 2 * k), row_y, 20.0, 3.0, 2)
+        pair_strips += strips[1:]
+        pair_gates += gates
+    strips, gates = mos(cell, 'nmosHV', x0 + pitch * 9, row_y, 10.0, 3.0, 1)
+    pair_strips += strips[1:]
+    pair_gates += gates
+    strip_nets = ['tail', 'tail', 'first', 'tail', 'mirror', 'tail', 'mirror', 'tail', 'first', 'tail', 'tail']
+    gate_nets = ['tail', 'inp', 'inp', 'inm', 'inm', 'inm', 'inm', 'inp', 'inp', 'tail']
+    tracks.strips(pair_strips, strip_nets, {'tail': row_y + 2.0, 'first': row_y + 5.0, 'mirror': row_y + 8.0})
+    tracks.gates(pair_gates, gate_nets, {'inp': row_y + 11.2, 'inm': row_y + 12.0, 'tail': row_y + 12.8}, 'top')
+    cover(cell, THICK_OXIDE, pair_strips + pair_gates, 0.6, 0.9)
+
+    # PMOS ROW: Xload_diode, Xload side by side, then Xdrive
+    row_y = 34.4
+    x = left + 1.0
+    pmos_row = []
+    for ng, w, nets, gate_net in [(3, 15.0, ['vdda', 'mirror'] * 2, 'mirror'),
+                                  (3, 15.0, ['vdda', 'first'] * 2, 'mirror'),
+                                  (8, 40.0, ['vdda', 'out'] * 4 + ['vdda'], 'first')]:
+        strips, gates = mos(cell, 'pmosHV', x, row_y, w, 2.5, ng)
+        strips_to(cell, strips, nets, 'vdda', 41.5)
+        tracks.strips(strips, nets, {'mirror': row_y + 1.0, 'first': row_y + 2.5, 'out': row_y + 4.0})
+        tracks.gates(gates, [gate_net] * ng, {'mirror': row_y - 1.2, 'first': row_y - 2.0}, 'bottom')
+        pmos_row += strips + gates
+        x = strips[-1].right + 1.7
+    cover(cell, THICK_OXIDE, pmos_row, 0.8, 0.9)
+
+    # NWell with its vdda tie along the top
+    ntap_y = 41.0
+    pcell(cell, 'ntap1', left, ntap_y, {'w': microns(rail_width), 'l': '1u'})
+    box(cell, NWELL, left - 0.3, row_y - 3.0, left + rail_width + 0.3, ntap_y + 1.3)
+    tracks.tap('vdda', left + 0.5, ntap_y + 0.5)
+
+    # COMPENSATION: Xcomp (first over zero), Xnull (zero to out)
+    stack_y = 46.5
+    cap_x, cap_y = left + 0.6, stack_y + 1.8
+    pcell(cell, 'cmim', cap_x, cap_y, {'w': '25.8u', 'l': '25.8u'})
+    top_x = cap_x + 1.5
+    pcell(cell, 'via_stack', top_x, stack_y, {'b_layer': 'Metal2', 't_layer': 'TopMetal1',
+                                                'vn_columns': 2, 'vn_rows': 2, 'vt1_columns': 2, 'vt1_rows': 2})
+    box(cell, TOP_METAL1, top_x - 1.05, stack_y, top_x + 1.05, cap_y + 1.0)
+    bottom_x = cap_x + 25.8 - 1.5
+    pcell(cell, 'via_stack', bottom_x, stack_y, {'b_layer': 'Metal2', 't_layer': 'Metal5',
+                                                   'vn_columns': 2, 'vn_rows': 2})
+    box(cell, METAL5, bottom_x - 0.5, stack_y - 0.35, bottom_x + 0.5, cap_y)
+    tracks.tap('first', top_x, stack_y)
+
+    null_x = cap_x + 25.8 + 2.6
+    # Ten segments of 20.86 um and nine bends give the model's 220 um of straight body.
+    null = pcell(cell, 'rppd', null_x, stack_y + 0.28, {'w': '1u', 'l': '20.86u', 'b': 9})
+    ends = [b for b in shapes_of(null, METAL1, null_x, stack_y + 0.28)]
+    zero_end, out_end = ends[0], ends[-1]
+    via1(cell, zero_end.center().x, stack_y)
+    hwire(cell, METAL2, bottom_x, zero_end.center().x, stack_y)
+    out_y = stack_y - 1.6
+    vwire(cell, METAL1, out_end.center().x, out_y, stack_y)
+    tracks.tap('out', out_end.center().x, out_y)
+
+    tracks.draw()
+
+    # PINS on the bottom edge
+    for net in pin_nets:
+        vwire(cell, METAL1, risers[net], 0.5, min(tracks.riser_taps[net]))
+        pin(cell, net, risers[net], 0.0, labels)
+    pin(cell, 'vss', left + 1.0, 0.0, labels)
+    return cell
+
+
+# START-UP
+
+def draw_startup(layout, labels=True):
+    cell = layout.create_cell('ravik_startup')
+    return cell
+
+
+if __name__ == '__main__':
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), '..')
+    os.makedirs(os.path.join(root, 'build', 'gds'), exist_ok=True)
+    for draw in (draw_ota, draw_startup):
+        layout = pya.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = 'sg13g2'
+        top = draw(layout)
+        layout.write(os.path.join(root, 'build', 'gds', top.name + '.gds'))
