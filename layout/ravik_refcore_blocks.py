@@ -112,7 +112,9 @@ class Tracks:
     def strips(self, strips, nets, track_y):
         for strip, net in zip(strips, nets):
             if net in track_y:
-                self.tap(net, strip.center().x, track_y[net])
+                y = track_y[net]
+                box(self.cell, METAL1, strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
+                self.tap(net, strip.center().x, y)
 
     def gates(self, gates, nets, track_y, side):
         for gate, net in zip(gates, nets):
@@ -125,6 +127,7 @@ class Tracks:
             x0, x1 = min(xs), max(xs)
             if net in self.risers:
                 x0 = min(x0, self.risers[net])
+                x1 = max(x1, self.risers[net])
                 via1(self.cell, self.risers[net], y)
                 self.riser_taps[net].append(y)
             hwire(self.cell, METAL2, x0, x1, y)
@@ -156,7 +159,7 @@ def draw_ota(layout, labels=True):
     # channel of risers, pins first
     pin_nets = ['vdda', 'out', 'inp', 'inm', 'ibias']
     inner_nets = ['first', 'mirror', 'tail']
-    risers = {net: 0.7 + PIN_PITCH * i for i, net in enumerate(pin_nets)}
+    risers = {net: 0.5 + PIN_PITCH * i for i, net in enumerate(pin_nets)}
     x = risers[pin_nets[-1]] + 1.0
     for net in inner_nets:
         risers[net] = x
@@ -268,8 +271,207 @@ def draw_ota(layout, labels=True):
 
 # START-UP
 
+UNIT_PITCH = 1.2    # implants of neighbouring units merge, poly 0.2 um apart
+ROW_PITCH = 9.4     # room for one Metal1 wire between the pads of two rows
+
+
+def resistor_rows(cell, x, y, rows, slots):
+    """Serpentine strings of 1u x 7.5u rppd units, a dummy unit at both ends of every row.
+
+    rows holds (units, leftward) for each row, bottom up. Returns for each row its entry pad,
+    exit pad and the pads of every unit by slot.
+    """
+    drawn = []
+    for index, (units, leftward) in enumerate(rows):
+        row_y = y + ROW_PITCH * index
+        pads = {}
+        for slot in range(slots + 2):
+            unit_x = x + UNIT_PITCH * slot
+            unit = pcell(cell, 'rppd', unit_x, row_y, {'w': '1u', 'l': '7.5u', 'b': 0})
+            pads[slot] = sorted(shapes_of(unit, METAL1, unit_x, row_y), key=lambda b: b.bottom)
+        order = [slots - k for k in range(units)] if leftward else [1 + k for k in range(units)]
+
+        # bars between neighbours, alternating top and bottom
+        for k in range(units - 1):
+            end = 1 if k % 2 == 0 else 0
+            a, b = pads[order[k]][end], pads[order[k + 1]][end]
+            box(cell, METAL1, min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
+        entry = pads[order[0]][0]
+        exit_pad = pads[order[-1]][1 if (units - 1) % 2 == 0 else 0]
+        drawn.append((entry, exit_pad, pads, order))
+    return drawn
+
+
+def join_rows(cell, drawn):
+    """Link each row's exit pad to the next row's entry pad, which lies above it."""
+    for (_, exit_pad, _, _), (entry, _, _, _) in zip(drawn, drawn[1:]):
+        xc = exit_pad.center().x
+        box(cell, METAL1, xc - WIRE / 2, exit_pad.center().y, xc + WIRE / 2, entry.center().y)
+
+
+def dummy_columns(cell, drawn, slots):
+    """Short the end dummies of all rows to one Metal2 line each, returned as x positions."""
+    columns = []
+    for slot in (0, slots + 1):
+        ys = []
+        for _, _, pads, _ in drawn:
+            for pad in pads[slot]:
+                via1(cell, pad.center().x, pad.center().y)
+                ys.append(pad.center().y)
+        xc = drawn[0][2][slot][0].center().x
+        vwire(cell, METAL2, xc, min(ys), max(ys))
+        columns.append((xc, min(ys), max(ys)))
+    return columns
+
+
 def draw_startup(layout, labels=True):
     cell = layout.create_cell('ravik_startup')
+
+    # channel of risers, pins first
+    pin_nets = ['vdda', 'vg', 'ready_a', 'vss']
+    inner_nets = ['t', 's', 'u', 'low', 'w', 'd', 'x', 'sp', 'sc']
+    rt_x = 1.0                                  # xrt, in its own NWell at the left
+    channel = rt_x + 7.0 + 2.0
+    risers = {net: channel + 0.5 + PIN_PITCH * i for i, net in enumerate(pin_nets)}
+    x = risers[pin_nets[-1]] + 1.0
+    for net in inner_nets:
+        risers[net] = x
+        x += RISER_PITCH
+    left = x + 1.0
+    tracks = Tracks(cell, risers)
+    slots = 19
+    array_x = left + 0.6
+    width = 43.0
+
+    # XRT, 1 Mohm pull-up with its well tie below
+    rt_y = 2.4
+    xrt = pcell(cell, 'rppd', rt_x, rt_y, {'w': '0.5u', 'l': '195u', 'b': 9})
+    rt_vdda, rt_t = shapes_of(xrt, METAL1, rt_x, rt_y)
+    pcell(cell, 'ntap1', rt_x, 0.4, {'w': '6u', 'l': '1u'})
+    box(cell, NWELL, rt_x - 1.0, 0.0, rt_x + 7.8, rt_y + 197.0)
+    box(cell, METAL1, rt_vdda.left, 0.9, rt_vdda.right, rt_vdda.top)
+    via1(cell, rt_x + 0.5, 0.9)
+    box(cell, METAL2, rt_x + 0.35, 0.35, risers['vdda'], 1.05)
+    tracks.tap('t', rt_t.center().x, rt_t.center().y)
+
+    # XRN, 49 units over the substrate between two substrate rails
+    rail_y = 0.2
+    pcell(cell, 'ptap1', left, rail_y, {'w': microns(width), 'l': '1u'})
+    rn_y = 2.9
+    rn = resistor_rows(cell, array_x, rn_y, [(19, False), (19, True), (11, False)], slots)
+    join_rows(cell, rn)
+    entry, exit_pad, pads, order = rn[-1]
+    last = slots + 1
+    box(cell, METAL1, exit_pad.left, exit_pad.bottom, pads[last][1].right, exit_pad.top)
+    box(cell, METAL1, pads[order[-1] + 1][0].left, pads[last][0].bottom, pads[last][0].right, pads[last][0].top)
+    rail2_y = rn_y + ROW_PITCH * 2 + 8.9
+    pcell(cell, 'ptap1', left, rail2_y, {'w': microns(width), 'l': '1u'})
+    for xc, y0, y1 in dummy_columns(cell, rn, slots):
+        vwire(cell, METAL2, xc, rail_y + 0.5, rail2_y + 0.5)
+        via1(cell, xc, rail_y + 0.5)
+        via1(cell, xc, rail2_y + 0.5)
+    entry = rn[0][0]
+    s_y = rn_y - 1.0
+    box(cell, METAL1, entry.left, s_y - WIRE / 2, entry.right, entry.top)
+    hwire(cell, METAL1, left + 0.3, entry.center().x, s_y)
+    tracks.tap('s', left + 0.3, s_y)
+
+    # NMOS ROW, sources on the rail below, gates from below
+    row_y = rail2_y + 8.6
+    gate_y = {net: row_y - 1.2 - 0.8 * k for k, net in enumerate(['s', 't', 'u', 'vg', 'low', 'w', 'd', 'x'])}
+    drain_y = {net: row_y + 4.8 + 0.8 * k for k, net in enumerate(['t', 'vg', 'u', 'low', 'w', 'd', 'x', 'ready_a'])}
+    x = left + 1.0
+    nmos_row = []
+    for w, l, drain, gate in [(4.0, 1.0, 't', 's'), (1.0, 4.0, 'vg', 't'), (1.0, 0.5, 'u', 't'),
+                              (1.0, 0.5, 'low', 'u'), (1.0, 1.0, 'w', 'vg'), (1.0, 0.5, 'd', 'low'),
+                              (1.0, 0.5, 'd', 'w'), (2.0, 0.5, 'x', 'd'), (1.0, 0.5, 'ready_a', 'x'),
+                              (1.0, 0.5, 'ready_a', 'low'), (1.0, 0.5, 'ready_a', 'w')]:
+        strips, gates = mos(cell, 'nmosHV', x, row_y, w, l, 1)
+        strips_to(cell, strips, ['vss', drain], 'vss', rail2_y + 0.5)
+        tracks.strips(strips, ['vss', drain], drain_y)
+        tracks.gates(gates, [gate], gate_y, 'bottom')
+        nmos_row += strips + gates
+        x = strips[-1].right + 1.0
+    cover(cell, THICK_OXIDE, nmos_row, 0.6, 0.9)
+
+    # PMOS ROW, gates from below, vdda to the tie rail above
+    row_y = max(drain_y.values()) + 7.0
+    gate_y = {net: row_y - 1.2 - 0.8 * k for k, net in enumerate(['vg', 't', 'u', 'vss', 'low', 'w', 'x'])}
+    side_y = {net: row_y + 8.8 + 0.8 * k
+              for k, net in enumerate(['sp', 's', 'sc', 'd', 'u', 'low', 'w', 'x', 'rn1', 'rn2', 'ready_a'])}
+    ntap_y = max(side_y.values()) + 1.0
+    x = left + 1.0
+    pmos_row = []
+    for w, l, ng, nets, gate in [(40.0, 1.0, 5, ['sp', 's'] * 3, 'vg'), (10.0, 1.0, 5, ['sc', 'd'] * 3, 'vg'),
+                                 (1.0, 0.5, 1, ['vdda', 'u'], 't'), (1.0, 0.5, 1, ['vdda', 'low'], 'u'),
+                                 (1.0, 2.0, 1, ['vdda', 'w'], 'vg'), (0.5, 8.0, 1, ['vdda', 'x'], 'vss'),
+                                 (2.0, 0.5, 1, ['vdda', 'rn1'], 'low'), (2.0, 0.5, 1, ['rn1', 'rn2'], 'w'),
+                                 (2.0, 0.5, 1, ['rn2', 'ready_a'], 'x')]:
+        strips, gates = mos(cell, 'pmosHV', x, row_y, w, l, ng)
+        strips_to(cell, strips, nets, 'vdda', ntap_y + 0.5)
+        tracks.strips(strips, nets, side_y)
+        tracks.gates(gates, [gate] * ng, gate_y, 'bottom')
+        pmos_row += strips + gates
+        x = strips[-1].right + 1.2
+    cover(cell, THICK_OXIDE, pmos_row, 0.8, 0.9)
+    pcell(cell, 'ntap1', left, ntap_y, {'w': microns(width), 'l': '1u'})
+    tracks.tap('vdda', left + 0.5, ntap_y + 0.5)
+
+    # XRC1, XRC2 AND XRSP in the NWell above, tied on the right
+    rc_y = ntap_y + 2.6
+    rc = resistor_rows(cell, array_x, rc_y, [(19, True), (19, True), (19, False), (19, True), (19, False)], slots)
+    join_rows(cell, rc[1:])
+    columns = dummy_columns(cell, rc, slots)
+    tie_x = array_x + UNIT_PITCH * (slots + 2) + 1.2
+    top = rc_y + ROW_PITCH * 4 + 8.2
+    pcell(cell, 'ntap1', tie_x, ntap_y + 1.6, {'w': '1u', 'l': microns(top - ntap_y - 1.6)})
+    box(cell, METAL1, tie_x + 0.08, ntap_y + 0.5, tie_x + 0.92, ntap_y + 2.0)
+    box(cell, NWELL, left - 0.3, min(gate_y.values()) - 0.8, left + width + 0.3, top + 1.0)
+    bar_y = rc[0][0].center().y
+    hwire(cell, METAL2, risers['vss'], columns[1][0], bar_y)
+    tracks.riser_taps['vss'].append(bar_y)
+    via1(cell, risers['vss'], bar_y)
+
+    # vdda into xrsp and xrc1 from the tie
+    for entry, _, _, _ in rc[:2]:
+        wire_y = entry.bottom - 0.6
+        box(cell, METAL1, entry.left, wire_y - WIRE / 2, entry.right, entry.top)
+        hwire(cell, METAL1, entry.center().x, tie_x + 0.5, wire_y)
+
+    # sp leaves xrsp at the left, sc leaves xrc2 over the top
+    sp_pad = rc[0][1]
+    sp_y = sp_pad.top + 0.6
+    box(cell, METAL1, sp_pad.left, sp_pad.bottom, sp_pad.right, sp_y + WIRE / 2)
+    hwire(cell, METAL1, array_x - 0.6, sp_pad.center().x, sp_y)
+    tracks.tap('sp', array_x - 0.6, sp_y)
+    sc_pad = rc[-1][1]
+    sc_y = sc_pad.top + 0.6
+    box(cell, METAL1, sc_pad.left, sc_pad.bottom, sc_pad.right, sc_y + WIRE / 2)
+    tracks.tap('sc', sc_pad.center().x, sc_y)
+
+    # C_D, d on the top plate, vss on the bottom plate
+    stack_y = top + 3.4
+    cap_x, cap_y = left + 0.6, stack_y + 1.8
+    pcell(cell, 'cmim', cap_x, cap_y, {'w': '35u', 'l': '35u'})
+    top_x = cap_x + 1.5
+    pcell(cell, 'via_stack', top_x, stack_y, {'b_layer': 'Metal2', 't_layer': 'TopMetal1',
+                                                'vn_columns': 2, 'vn_rows': 2, 'vt1_columns': 2, 'vt1_rows': 2})
+    box(cell, TOP_METAL1, top_x - 1.05, stack_y, top_x + 1.05, cap_y + 1.0)
+    tracks.tap('d', top_x, stack_y)
+    bottom_x, bottom_y = cap_x + 6.0, stack_y - 1.6
+    pcell(cell, 'via_stack', bottom_x, bottom_y, {'b_layer': 'Metal2', 't_layer': 'Metal5',
+                                                    'vn_columns': 2, 'vn_rows': 2})
+    box(cell, METAL5, bottom_x - 0.5, bottom_y - 0.35, bottom_x + 0.5, cap_y)
+    tracks.tap('vss', bottom_x, bottom_y)
+
+    tracks.draw()
+
+    # PINS on the bottom edge
+    for net in pin_nets:
+        vwire(cell, METAL1, risers[net], 0.5, min(tracks.riser_taps[net] or [0.5]))
+        pin(cell, net, risers[net], 0.0, labels)
+    hwire(cell, METAL2, risers['vss'], left + 0.5, 0.7)
+    via1(cell, left + 0.5, 0.7)
     return cell
 
 
