@@ -5,7 +5,6 @@ import pya
 LIBRARY = 'SG13_dev'
 
 # LAYERS
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -78,13 +77,12 @@ def microns(value):
 # TRANSISTOR ROWS
 
 def mos(cell, kind, x, y, w, l, ng):
-    """Place one PCell transistor and return its source/drain strips and gates."""
     variant = pcell(cell, kind, x, y, {'w': microns(w), 'l': microns(l), 'ng': ng})
     return shapes_of(variant, METAL1, x, y), shapes_of(variant, GATPOLY, x, y)
 
 
 def gate_head(cell, gate, side):
-    # One contact on a poly extension beyond the thick-oxide edge of the channel.
+    # poly head with one contact
     xc = gate.center().x
     if side == 'top':
         y0, yc = gate.top, gate.top + 0.32
@@ -97,7 +95,7 @@ def gate_head(cell, gate, side):
 
 
 class Tracks:
-    """Horizontal Metal2 tracks of one block, each ending on its net's Metal1 riser."""
+    """Metal2 tracks, one a net and row, run out to the net's Metal1 riser in the channel."""
 
     def __init__(self, cell, risers):
         self.cell = cell
@@ -137,7 +135,6 @@ class Tracks:
 
 
 def strips_to(cell, strips, nets, net, y):
-    """Run the strips of one net in Metal1 to a rail at height y."""
     for strip, name in zip(strips, nets):
         if name == net:
             box(cell, METAL1, strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
@@ -197,7 +194,6 @@ def draw_ota(layout, labels=True):
     row_y = 17.6
     pitch = 3.0 + 0.38
     x0 = left + 0.5
-    pair = []
     strips, gates = mos(cell, 'nmosHV', x0, row_y, 10.0, 3.0, 1)
     pair_strips, pair_gates = strips, gates
     for k in range(4):
@@ -215,13 +211,14 @@ def draw_ota(layout, labels=True):
 
     # PMOS ROW: Xload_diode, Xload side by side, then Xdrive
     row_y = 34.4
+    ntap_y = 41.0
     x = left + 1.0
     pmos_row = []
     for ng, w, nets, gate_net in [(3, 15.0, ['vdda', 'mirror'] * 2, 'mirror'),
                                   (3, 15.0, ['vdda', 'first'] * 2, 'mirror'),
                                   (8, 40.0, ['vdda', 'out'] * 4 + ['vdda'], 'first')]:
         strips, gates = mos(cell, 'pmosHV', x, row_y, w, 2.5, ng)
-        strips_to(cell, strips, nets, 'vdda', 41.5)
+        strips_to(cell, strips, nets, 'vdda', ntap_y + 0.5)
         tracks.strips(strips, nets, {'mirror': row_y + 1.0, 'first': row_y + 2.5, 'out': row_y + 4.0})
         tracks.gates(gates, [gate_net] * ng, {'mirror': row_y - 1.2, 'first': row_y - 2.0}, 'bottom')
         pmos_row += strips + gates
@@ -229,7 +226,6 @@ def draw_ota(layout, labels=True):
     cover(cell, THICK_OXIDE, pmos_row, 0.8, 0.9)
 
     # NWell with its vdda tie along the top
-    ntap_y = 41.0
     pcell(cell, 'ntap1', left, ntap_y, {'w': microns(rail_width), 'l': '1u'})
     box(cell, NWELL, left - 0.3, row_y - 3.0, left + rail_width + 0.3, ntap_y + 1.3)
     tracks.tap('vdda', left + 0.5, ntap_y + 0.5)
@@ -248,11 +244,10 @@ def draw_ota(layout, labels=True):
     box(cell, METAL5, bottom_x - 0.5, stack_y - 0.35, bottom_x + 0.5, cap_y)
     tracks.tap('first', top_x, stack_y)
 
+    # The PCell's l is one segment. Ten of 20.86 um and nine bends are 220 um in the kit's model.
     null_x = cap_x + 25.8 + 2.6
-    # Ten segments of 20.86 um and nine bends give the model's 220 um of straight body.
     null = pcell(cell, 'rppd', null_x, stack_y + 0.28, {'w': '1u', 'l': '20.86u', 'b': 9})
-    ends = [b for b in shapes_of(null, METAL1, null_x, stack_y + 0.28)]
-    zero_end, out_end = ends[0], ends[-1]
+    zero_end, out_end = shapes_of(null, METAL1, null_x, stack_y + 0.28)
     via1(cell, zero_end.center().x, stack_y)
     hwire(cell, METAL2, bottom_x, zero_end.center().x, stack_y)
     out_y = stack_y - 1.6
@@ -276,10 +271,10 @@ ROW_PITCH = 9.4     # room for one Metal1 wire between the pads of two rows
 
 
 def resistor_rows(cell, x, y, rows, slots):
-    """Serpentine strings of 1u x 7.5u rppd units, a dummy unit at both ends of every row.
+    """Serpentine rows of 1u x 7.5u rppd units, bottom up, each row given as (units, leftward).
 
-    rows holds (units, leftward) for each row, bottom up. Returns for each row its entry pad,
-    exit pad and the pads of every unit by slot.
+    Slot 0 and slot slots + 1 hold the dummies. Each row is returned as its entry pad, exit pad,
+    pads by slot and the slots of its string in order.
     """
     drawn = []
     for index, (units, leftward) in enumerate(rows):
@@ -303,14 +298,12 @@ def resistor_rows(cell, x, y, rows, slots):
 
 
 def join_rows(cell, drawn):
-    """Link each row's exit pad to the next row's entry pad, which lies above it."""
     for (_, exit_pad, _, _), (entry, _, _, _) in zip(drawn, drawn[1:]):
         xc = exit_pad.center().x
         box(cell, METAL1, xc - WIRE / 2, exit_pad.center().y, xc + WIRE / 2, entry.center().y)
 
 
 def dummy_columns(cell, drawn, slots):
-    """Short the end dummies of all rows to one Metal2 line each, returned as x positions."""
     columns = []
     for slot in (0, slots + 1):
         ys = []
@@ -358,19 +351,21 @@ def draw_startup(layout, labels=True):
     rail_y = 0.2
     pcell(cell, 'ptap1', left, rail_y, {'w': microns(width), 'l': '1u'})
     rn_y = 2.9
-    rn = resistor_rows(cell, array_x, rn_y, [(19, False), (19, True), (11, False)], slots)
-    join_rows(cell, rn)
-    entry, exit_pad, pads, order = rn[-1]
+    xrn = resistor_rows(cell, array_x, rn_y, [(19, False), (19, True), (11, False)], slots)
+    join_rows(cell, xrn)
+
+    # spare slots of the last row join the vss end
+    entry, exit_pad, pads, order = xrn[-1]
     last = slots + 1
     box(cell, METAL1, exit_pad.left, exit_pad.bottom, pads[last][1].right, exit_pad.top)
     box(cell, METAL1, pads[order[-1] + 1][0].left, pads[last][0].bottom, pads[last][0].right, pads[last][0].top)
     rail2_y = rn_y + ROW_PITCH * 2 + 8.9
     pcell(cell, 'ptap1', left, rail2_y, {'w': microns(width), 'l': '1u'})
-    for xc, y0, y1 in dummy_columns(cell, rn, slots):
+    for xc, y0, y1 in dummy_columns(cell, xrn, slots):
         vwire(cell, METAL2, xc, rail_y + 0.5, rail2_y + 0.5)
         via1(cell, xc, rail_y + 0.5)
         via1(cell, xc, rail2_y + 0.5)
-    entry = rn[0][0]
+    entry = xrn[0][0]
     s_y = rn_y - 1.0
     box(cell, METAL1, entry.left, s_y - WIRE / 2, entry.right, entry.top)
     hwire(cell, METAL1, left + 0.3, entry.center().x, s_y)
@@ -419,32 +414,32 @@ def draw_startup(layout, labels=True):
 
     # XRC1, XRC2 AND XRSP in the NWell above, tied on the right
     rc_y = ntap_y + 2.6
-    rc = resistor_rows(cell, array_x, rc_y, [(19, True), (19, True), (19, False), (19, True), (19, False)], slots)
-    join_rows(cell, rc[1:])
-    columns = dummy_columns(cell, rc, slots)
+    strings = resistor_rows(cell, array_x, rc_y, [(19, True), (19, True), (19, False), (19, True), (19, False)], slots)
+    join_rows(cell, strings[1:])
+    columns = dummy_columns(cell, strings, slots)
     tie_x = array_x + UNIT_PITCH * (slots + 2) + 1.2
     top = rc_y + ROW_PITCH * 4 + 8.2
     pcell(cell, 'ntap1', tie_x, ntap_y + 1.6, {'w': '1u', 'l': microns(top - ntap_y - 1.6)})
     box(cell, METAL1, tie_x + 0.08, ntap_y + 0.5, tie_x + 0.92, ntap_y + 2.0)
     box(cell, NWELL, left - 0.3, min(gate_y.values()) - 0.8, left + width + 0.3, top + 1.0)
-    bar_y = rc[0][0].center().y
+    bar_y = strings[0][0].center().y
     hwire(cell, METAL2, risers['vss'], columns[1][0], bar_y)
     tracks.riser_taps['vss'].append(bar_y)
     via1(cell, risers['vss'], bar_y)
 
     # vdda into xrsp and xrc1 from the tie
-    for entry, _, _, _ in rc[:2]:
+    for entry, _, _, _ in strings[:2]:
         wire_y = entry.bottom - 0.6
         box(cell, METAL1, entry.left, wire_y - WIRE / 2, entry.right, entry.top)
         hwire(cell, METAL1, entry.center().x, tie_x + 0.5, wire_y)
 
     # sp leaves xrsp at the left, sc leaves xrc2 over the top
-    sp_pad = rc[0][1]
+    sp_pad = strings[0][1]
     sp_y = sp_pad.top + 0.6
     box(cell, METAL1, sp_pad.left, sp_pad.bottom, sp_pad.right, sp_y + WIRE / 2)
     hwire(cell, METAL1, array_x - 0.6, sp_pad.center().x, sp_y)
     tracks.tap('sp', array_x - 0.6, sp_y)
-    sc_pad = rc[-1][1]
+    sc_pad = strings[-1][1]
     sc_y = sc_pad.top + 0.6
     box(cell, METAL1, sc_pad.left, sc_pad.bottom, sc_pad.right, sc_y + WIRE / 2)
     tracks.tap('sc', sc_pad.center().x, sc_y)

@@ -53,3 +53,8 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Timestep too small at vset in one start-up sample** (startup_mc, ss_cold sample 13 at 9.42 us, and tt sample 3 at 6.0 us before that). With ngdebug set, ngspice reports every node of the Newton solution as NaN, so a device evaluation failed and vset is named only because it is the first node not held by a source. At ss_cold it came on the edge of ready_a, where rpb falls in under 2 ns and the channel charge of xprp and xnrp pulls rp to -0.1 V, which kicks the ladder through the pass devices while it still hangs from vset alone. At tt it came in a quiet 10 ns step with the pass devices off, so no circuit event is common to both. The NaN belongs to one exact sequence of steps: 1 fF on vset, a pause and resume of the run at 9.4 us, or the resized comparators each removed it, and every such run ends at -1.88%. The start-up benches now carry the top level's wire loads, which converge in all 60 runs and move no sample by more than 0.0015 points of LSB error (startup_mc, tt and ss_cold, 30 samples). In the startup bench the loads add at most 0.014 us to a settling time and move no peak tap by more than 0.1 mV, and every row keeps its verdict (tt, ss_cold and ff_hot). The 1 Tohm shunt on every node of startup_mc did not prevent the NaN at ss_cold, and tt sample 3 now converges without it. This does not rule out the NaN at another sample or seed, because its device is not yet known.
 - **A ramp run took 10 to 15 CPU minutes.** Profiling a 16-cycle ramp at tt showed that matrix load, that is device evaluation, took 203 of its 258 s. The d_cosim encoder is an XSPICE device, and ngspice then sets trtol to 1 for the whole circuit, which doubles the steps of every clocked cycle. The ramp decks now set xtrtol back to 7, which took that short ramp from 259 to 173 s of CPU with every code equal. Two further cuts were tried and taken out again. A 10 ns cap on the step (ngspice otherwise caps it at the 1 ns print step, so the 5 us power-up costs 5000 points) and a reltol of 3e-4 took one full run at ss_cold from 661 to 274 s of wall time with other runs beside it, but with the larger comparator the step collapsed near the first clock edges at tt and ff_hot in two CI runs (with and without the looser reltol), while 40-cycle test ramps with xtrtol alone ran through at both points.
 - **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
+
+## Layout
+
+- **Nulling resistor drawn ten times too long.** The rppd PCell takes l as the length of one segment, so l=220u with nine bends drew 2.2 mm and made the OTA cell 269 um tall. Ten segments of 20.86 um with nine bends give the 220 um of effective length in the kit's model, because each bend adds about 1.27 um there.
+- **LVS saw Xnull at 228.22 um against 220 um.** Magic counts the whole width of every bend as length. The schematic now gives Xnull as the PCell draws it (l=20.86u b=9), which the model turns into the same 220 um, and the stability bench gives the same 61.07 deg at ff_hot as before. The nulling-resistor fault patch was moved to the new line.
