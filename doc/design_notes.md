@@ -57,4 +57,5 @@ Each design failure met while building the first cut, with its cause and the fix
 ## Layout
 
 - **Nulling resistor drawn ten times too long.** The rppd PCell takes l as the length of one segment, so l=220u with nine bends drew 2.2 mm and made the OTA cell 269 um tall. Ten segments of 20.86 um with nine bends give the 220 um of effective length in the kit's model, because each bend adds about 1.27 um there.
-- **LVS saw Xnull at 228.22 um against 220 um.** Magic counts the whole width of every bend as length. The schematic now gives Xnull as the PCell draws it (l=20.86u b=9), which the model turns into the same 220 um, and the stability bench gives the same 61.07 deg at ff_hot as before. The nulling-resistor fault patch was moved to the new line.
+- **LVS saw Xnull at 228.22 um against 220 um.** Magic counts the whole width of every bend as length. The schematic now gives Xnull as the PCell draws it (l=20.859u b=9), which the model turns into 220 um within 2 nm. The nulling-resistor fault patch was moved to the new line.
+- **Stability lost its operating point with Xnull at l=20.86u b=9.** At range 1 and -40 C, at tt and at ss_cold, Newton ended in the NaN solution already seen at vset in the start-up benches, while the same bench with l=220u converged at all 18 points. The two lengths differ by 8 nm of model length, so this is the same fragile sequence of steps and not the resistor. With l=20.859u all 18 points converge and every margin is within 0.03 deg of the unbent resistor (61.07 deg at ff_hot, 125 C).
