@@ -244,9 +244,9 @@ def draw_ota(layout, labels=True):
     box(cell, METAL5, bottom_x - 0.5, stack_y - 0.35, bottom_x + 0.5, cap_y)
     tracks.tap('first', top_x, stack_y)
 
-    # The PCell's l is one segment. Ten of 20.859 um and nine bends are 220 um in the kit's model.
+    # The PCell's l is one segment. Ten of 20.855 um and nine bends are 219.96 um in the kit's model.
     null_x = cap_x + 25.8 + 2.6
-    null = pcell(cell, 'rppd', null_x, stack_y + 0.28, {'w': '1u', 'l': '20.859u', 'b': 9})
+    null = pcell(cell, 'rppd', null_x, stack_y + 0.28, {'w': '1u', 'l': '20.855u', 'b': 9})
     zero_end, out_end = shapes_of(null, METAL1, null_x, stack_y + 0.28)
     via1(cell, zero_end.center().x, stack_y)
     hwire(cell, METAL2, bottom_x, zero_end.center().x, stack_y)

@@ -18,5 +18,5 @@ Xsink out ibias vss vss sg13_hv_nmos w=40u l=3u ng=4 ; 1.0 ibias
 
 * COMPENSATION
 Xcomp first zero cap_cmim w=25.8u l=25.8u ; 1.0 pF
-Xnull zero out vss rppd w=1u l=20.859u b=9 ; 220 um in ten bent segments, about 57 kohm, puts the zero near 4 MHz over the output pole with 2 pF
+Xnull zero out vss rppd w=1u l=20.855u b=9 ; 220 um in ten bent segments, about 57 kohm, puts the zero near 4 MHz over the output pole with 2 pF
 .ends

@@ -57,5 +57,5 @@ Each design failure met while building the first cut, with its cause and the fix
 ## Layout
 
 - **Nulling resistor drawn ten times too long.** The rppd PCell takes l as the length of one segment, so l=220u with nine bends drew 2.2 mm and made the OTA cell 269 um tall. Ten segments of 20.86 um with nine bends give the 220 um of effective length in the kit's model, because each bend adds about 1.27 um there.
-- **LVS saw Xnull at 228.22 um against 220 um.** Magic counts the whole width of every bend as length. The schematic now gives Xnull as the PCell draws it (l=20.859u b=9), which the model turns into 220 um within 2 nm. The nulling-resistor fault patch was moved to the new line.
-- **Stability lost its operating point with Xnull at l=20.86u b=9.** At range 1 and -40 C, at tt and at ss_cold, Newton ended in the NaN solution already seen at vset in the start-up benches, while the same bench with l=220u converged at all 18 points. The two lengths differ by 8 nm of model length, so this is the same fragile sequence of steps and not the resistor. With l=20.859u all 18 points converge and every margin is within 0.03 deg of the unbent resistor (61.07 deg at ff_hot, 125 C).
+- **LVS saw Xnull at 228.22 um against 220 um.** Magic counts the whole width of every bend as length. The schematic now gives Xnull as the PCell draws it (l=20.855u b=9), which the model turns into 219.96 um. The segment stays on the 5 nm drawing grid, which 20.859 um missed in the kit's DRC. The nulling-resistor fault patch was moved to the new line.
+- **Stability lost its operating point with Xnull at l=20.86u b=9.** At range 1 and -40 C, at tt and at ss_cold, Newton ended in the NaN solution already seen at vset in the start-up benches, while the same bench with l=220u converged at all 18 points. The two lengths differ by 8 nm of model length, so this is the same fragile sequence of steps and not the resistor. With l=20.855u all 18 points converge (stability at tt, ss_cold and ff_hot). The worst margin stays 61.07 deg at ff_hot and 125 C, and every point is within 0.03 deg of the unbent resistor but ff_hot at range 1 and -40 C, whose operating point moved its gain by 0.16 dB and its margin from 63.8 to 64.9 deg.
