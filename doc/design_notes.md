@@ -55,3 +55,9 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Ramp still over its CPU budget of 6 minutes.** Two more cuts were measured on one ramp (range low, vset 0.85 V, fclk 100 MHz) with other runs beside it. A power-up of 3 us in place of 5 us (ready_d rises at 1.75 us and the ladder span is within 0.5% at 1.86 us at ss_cold) saved only 2.5% of CPU (522 to 509 s at ss_cold), because the clock is held low there and the steps are cheap. A reltol of 2e-4 in the ramp deck cut the CPU by 25% at ss_cold (522 to 391 s) and 17% at tt (441 to 365 s) with every code of every cycle equal, but at ff_hot, range high, vset 0.95 V the run stopped with a time step too small at 6.09 us. Neither cut is in.
 - **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
+
+## Layout
+
+- **Nulling resistor drawn ten times too long.** The rppd PCell takes l as the length of one segment, so l=220u with nine bends drew 2.2 mm and made the OTA cell 269 um tall. Ten segments of 20.86 um with nine bends give the 220 um of effective length in the kit's model, because each bend adds about 1.27 um there.
+- **LVS saw Xnull at 228.22 um against 220 um.** Magic counts the whole width of every bend as length. The schematic now gives Xnull as the PCell draws it (l=20.855u b=9), which the model turns into 219.96 um. The segment stays on the 5 nm drawing grid, which 20.859 um missed in the kit's DRC. The nulling-resistor fault patch was moved to the new line.
+- **Stability lost its operating point with Xnull at l=20.86u b=9.** At range 1 and -40 C, at tt and at ss_cold, Newton ended in the NaN solution already seen at vset in the start-up benches, while the same bench with l=220u converged at all 18 points. The two lengths differ by 8 nm of model length, so this is the same fragile sequence of steps and not the resistor. With l=20.855u all 18 points converge (stability at tt, ss_cold and ff_hot). The worst margin stays 61.07 deg at ff_hot and 125 C, and every point is within 0.03 deg of the unbent resistor but ff_hot at range 1 and -40 C, whose operating point moved its gain by 0.16 dB and its margin from 63.8 to 64.9 deg.
