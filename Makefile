@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SPICE_GENERATED = spice/ravik_units.spice spice/ravik_ladder.spice
 
-.PHONY: all spice rtl test ramp offset lsb startup stability vdda_off range_toggle kick signoff crossings clean
+.PHONY: all spice rtl test ramp offset lsb startup stability vdda_off range_toggle kick signoff crossings layout layout_png clean
 
 all: spice rtl
 
@@ -37,6 +37,18 @@ signoff: all
 # CROSSINGS, OUTSIDE CI
 crossings: all
 	$(PYTHON) crossings/run_crossings.py --jobs $(JOBS)
+
+# LAYOUT
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LAYOUT_GDS = build/gds/ravik_refcore.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): $(wildcard layout/ravik_refcore*.py)
+	$(KLAYOUT) -r layout/ravik_refcore.py
+
+layout_png: $(LAYOUT_GDS) layout/plot_layout.py
+	$(KLAYOUT) -r layout/plot_layout.py
 
 clean:
 	rm -rf build
