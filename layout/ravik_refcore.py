@@ -44,7 +44,7 @@ def rect(name, x1, y1, x2, y2, cell=None):
 
 def pcell(name, x, y, **params):
     cell = ly.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
     return cell
 
 
@@ -63,10 +63,12 @@ def stack(x, y, low, high):
 
 
 def hwire(name, x1, x2, y, width=WIRE):
+    x1, x2 = min(x1, x2), max(x1, x2)
     rect(name, x1 - width / 2, y - width / 2, x2 + width / 2, y + width / 2)
 
 
 def vwire(name, x, y1, y2, width=WIRE):
+    y1, y2 = min(y1, y2), max(y1, y2)
     rect(name, x - width / 2, y1 - width / 2, x + width / 2, y2 + width / 2)
 
 
@@ -109,7 +111,7 @@ def mos(kind, x, y, w, l, ng, gate, source, drain, flip=False):
     low = y - 0.7
     for xs in strips[0::2]:
         rect("m1", xs - 0.08, low, xs + 0.08, y + 0.1)
-    x1 = min(strips[0::2]) - (0.8 if ng == 1 else 0.2)
+    x1 = min(strips[0::2]) - (3.0 if ng == 1 else 0.2)
     rect("m1", x1, low, max(strips[0::2]) + 0.2, low + 0.4)
     bar(source, x1 + 0.2, max(strips[0::2]), low + 0.2, 1)
 
@@ -265,11 +267,11 @@ def draw():
 
     row_a = (["dummy"] + interleave({"raa": 21, "rab": 21}) +
              interleave({"rnva": 19, "rnvb": 19}) + ["dummy"])
-    resistor_row(3.0, 26.0, row_a, {
+    resistor_row(3.7, 26.0, row_a, {
         "raa": ("ap", "a"), "rab": ("bp", "b"), "rnva": ("nv", "vss"), "rnvb": ("nv", "vss")}, "ptap1")
 
     # BIPOLARS AND SINK DIODE
-    cx, cy = 12.0, 49.0
+    cx, cy = 20.0, 49.0
     bipolar_array(cx, cy)
     mos("nmosHV", cx + 24.0, cy + 6.0, "20u", "2u", 5, "vc", "nv", "vc")
     ring = (cx - 8.0, cy - 7.0, cx + 41.0, cy + 24.0)
@@ -308,10 +310,68 @@ def draw():
         "ntap1")
 
     # Start-up injection into A
-    mos("pmosHV", 10.0, 140.0, "0.5u", "120u", 1, "ready_a", "vdda", "a")
+    mos("pmosHV", 20.0, 140.0, "0.5u", "120u", 1, "ready_a", "vdda", "a")
+
+
+# ROUTING
+TRACKS = ["vss", "e2", "a", "b", "nv", "ap", "bp", "ib", "vgo", "vg", "vc", "ready_a",
+          "ca", "cb", "cv", "sa", "sb", "so", "sv", "vdda"]
+PORTS = ["vg", "vgo", "vc", "ready_a", "vdda", "vss"]
+CHANNEL = 76.0
+SPACE = WIRE + 0.22
+
+
+def free(net, x, y1, y2):
+    for other, xo, lo, hi in verticals:
+        if abs(xo - x) < SPACE and lo < y2 + 0.25 and hi > y1 - 0.25:
+            return False
+    return True
+
+
+def drop(net, x, y, level):
+    track = CHANNEL + TRACKS.index(net) * TRACK_PITCH
+    stack(x, y, level, 3)
+    vwire("m3", x, y, track)
+    via(3, x, track)
+    verticals.append((net, x, min(y, track) - 0.2, max(y, track) + 0.2))
+    return x
+
+
+def route():
+    reach = {}
+    for net, x, y, level in pins:
+        track = CHANNEL + TRACKS.index(net) * TRACK_PITCH
+        if not free(net, x, min(y, track), max(y, track)):
+            print("blocked pin", net, x, y)
+        reach.setdefault(net, []).append(drop(net, x, y, level))
+    for net, x1, x2, y, level in bars:
+        track = CHANNEL + TRACKS.index(net) * TRACK_PITCH
+        steps = int((x2 - x1) / 0.1)
+        middle = (x1 + x2) / 2
+        options = sorted((x1 + i * 0.1 for i in range(steps + 1)), key=lambda v: abs(v - middle))
+        for x in options:
+            if free(net, x, min(y, track), max(y, track)):
+                reach.setdefault(net, []).append(drop(net, x, y, level))
+                break
+        else:
+            print("no room on bar", net, x1, x2, y)
+
+    # tracks, with the ports labelled at their left ends
+    left = min(min(xs) for xs in reach.values()) - 2.0
+    for net in TRACKS:
+        track = CHANNEL + TRACKS.index(net) * TRACK_PITCH
+        xs = reach.get(net, [])
+        start = left if net in PORTS else min(xs)
+        hwire("m4", start, max(xs + [start + 2.0]), track)
+        if net in PORTS:
+            top.shapes(ly.layer(50, PIN_PURPOSE)).insert(
+                pya.DBox(start - 0.2, track - 0.2, start + 0.8, track + 0.2))
+            top.shapes(ly.layer(50, PIN_PURPOSE)).insert(pya.DText(net, start + 0.3, track))
 
 
 draw()
+for p in sorted(pins, key=lambda q: q[1]): print("PIN", p)
+route()
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 ly.write(GDS)
