@@ -258,6 +258,35 @@ def bipolar_array(cx, cy):
     return left, right
 
 
+# BLOCKS
+def block_pins(draw_block):
+    """Pin centres of a block, read from a labelled copy drawn apart."""
+    scratch = pya.Layout()
+    scratch.dbu = ly.dbu
+    scratch.technology_name = "sg13g2"
+    cell = draw_block(scratch, labels=True)
+    found = {}
+    for index in scratch.layer_indexes():
+        if scratch.get_info(index).datatype not in (2, 25):
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (shape.dtext.x, shape.dtext.y)
+    return found
+
+
+def place_block(draw_block, x, y, nets):
+    if blocks is None:
+        return None
+    cell = draw_block(ly, labels=False)
+    if cell.bbox().empty():
+        return None
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    for name, (px, py) in block_pins(draw_block).items():
+        pin(nets[name], x + px, y + py, 2)
+    return cell.dbbox().moved(x, y)
+
+
 def draw():
     # SUBSTRATE RESISTORS
     # Row of R_b1, R_b2 and R_2, whose ratio sets the LSB's temperature coefficient
@@ -311,6 +340,13 @@ def draw():
 
     # Start-up injection into A
     mos("pmosHV", 20.0, 140.0, "0.5u", "120u", 1, "ready_a", "vdda", "a")
+
+    # LOOP AMPLIFIER AND START-UP
+    if blocks is not None:
+        place_block(blocks.draw_ota, 160.0, 0.0, {
+            "inp": "bp", "inm": "ap", "out": "vgo", "ibias": "ib", "vdda": "vdda", "vss": "vss"})
+        place_block(blocks.draw_startup, 166.0, 100.0, {
+            "vg": "vg", "ready_a": "ready_a", "vdda": "vdda", "vss": "vss"})
 
 
 # ROUTING
