@@ -345,7 +345,7 @@ def draw():
     if blocks is not None:
         place_block(blocks.draw_ota, 160.0, 0.0, {
             "inp": "bp", "inm": "ap", "out": "vgo", "ibias": "ib", "vdda": "vdda", "vss": "vss"})
-        place_block(blocks.draw_startup, 166.0, 100.0, {
+        place_block(blocks.draw_startup, 222.0, 0.0, {
             "vg": "vg", "ready_a": "ready_a", "vdda": "vdda", "vss": "vss"})
 
 
