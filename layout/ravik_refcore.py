@@ -7,8 +7,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 GDS = os.path.join(ROOT, "build", "gds", "ravik_refcore.gds")
 
-# OTA and start-up cells
-# The blocks file beside this script wins; the other worktree serves only until it is folded in.
+# OTA AND START-UP CELLS
+# The blocks file beside this script is taken first. The other worktree serves only until the
+# two functions are folded in here.
 sys.path.insert(0, HERE)
 sys.path.append("/work/wt/layout_blocks/layout")
 try:
@@ -37,11 +38,13 @@ TRACK_PITCH = 1.0
 WIRE = 0.4
 
 
-def rect(name, x1, y1, x2, y2, cell=None):
-    (cell or top).shapes(layer[name]).insert(
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(
         pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
+# A DTrans of two bare numbers can be taken as a rotation and a mirror flag, so every
+# offset goes in a DVector.
 def pcell(name, x, y, **params):
     cell = ly.create_cell(name, "SG13_dev", params)
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
@@ -49,7 +52,6 @@ def pcell(name, x, y, **params):
 
 
 def via(lower, x, y):
-    """One cut between metal `lower` (1 to 3) and the metal above, with 0.4 um pads."""
     half = WIRE / 2
     cut = ["v1", "v2", "v3"][lower - 1]
     rect(METAL[lower - 1], x - half, y - half, x + half, y + half)
@@ -88,9 +90,7 @@ def bar(net, x1, x2, y, level):
 
 
 # MOS DEVICES
-def mos(kind, x, y, w, l, ng, gate, source, drain, flip=False):
-    """HV device with its gate strapped above the channel, sources joined below on Metal1
-    and drains joined across the middle on Metal2. Returns the outline."""
+def mos(kind, x, y, w, l, ng, gate, source, drain):
     cell = pcell(kind, x, y, w=w, l=l, ng=str(ng))
     length = float(l.rstrip("u"))
     height = float(w.rstrip("u")) / ng
@@ -123,14 +123,11 @@ def mos(kind, x, y, w, l, ng, gate, source, drain, flip=False):
     x2 = max(strips[1::2]) + (0.8 if ng == 1 else 0.2)
     rect("m2", min(strips[1::2]) - 0.2, mid - 0.2, x2, mid + 0.2)
     bar(drain, min(strips[1::2]), x2 - 0.2, mid, 2)
-    return cell
 
 
 # TAPS
 def tap(kind, x1, y1, x2, y2):
-    """ptap1 or ntap1 of the given outline, drawn as one PCell."""
-    w, h = x2 - x1, y2 - y1
-    return pcell(kind, x1, y1, w="%gu" % w, l="%gu" % h)
+    pcell(kind, x1, y1, w="%gu" % (x2 - x1), l="%gu" % (y2 - y1))
 
 
 def tap_ring(kind, x1, y1, x2, y2, width=1.0):
@@ -138,16 +135,15 @@ def tap_ring(kind, x1, y1, x2, y2, width=1.0):
     tap(kind, x1, y2 - width, x2, y2)
     tap(kind, x1, y1 + width + 0.5, x1 + width, y2 - width - 0.5)
     tap(kind, x2 - width, y1 + width + 0.5, x2, y2 - width - 0.5)
-    # ring corners joined on Metal1
+    # sides joined to top and bottom
     for xa, xb in ((x1, x1 + width), (x2 - width, x2)):
         rect("m1", xa + 0.1, y1 + 0.1, xb - 0.1, y2 - 0.1)
 
 
 # RESISTOR ROWS
 def resistor_row(x0, y0, order, nets, bulk_tap):
-    """rppd units of one size, one a column, in the given order of strings. Each string runs
-    in series along its own columns, joined at alternate ends through Metal2 lanes, one lane
-    a string at each end. The end columns are dummies tied to a tap beside them."""
+    """Each string runs in series along its own columns, joined at alternate ends through
+    Metal2 lanes, one lane a string at each end."""
     strings = []
     for name in order:
         if name != "dummy" and name not in strings:
@@ -166,13 +162,15 @@ def resistor_row(x0, y0, order, nets, bulk_tap):
         pcell("rppd", x, y0, w="1u", l="7.5u")
         centres.append(x + 0.5)
 
-    # implant and blocks filled between units
+    # pSD and EXTBlock of neighbouring units lie closer than their 0.31 um spacing, so the
+    # three layers are filled across the row
     x_end = x0 + (len(order) - 1) * UNIT_PITCH + 1.0
     rect("psd", x0 - 0.18, y0 - 0.61, x_end + 0.18, y0 + 8.11)
     rect("extblock", x0 - 0.2, y0 - 0.61, x_end + 0.2, y0 + 8.11)
     rect("salblock", x0 - 0.2, y0, x_end + 0.2, y0 + 7.5)
 
-    # dummies tied to the bulk
+    # A dummy is tied to the tap beside it, so its ends and its bulk are one net and LVS
+    # drops it. In the well that net is vdda.
     for i, name in enumerate(order):
         if name != "dummy":
             continue
@@ -201,7 +199,6 @@ def resistor_row(x0, y0, order, nets, bulk_tap):
             end = term_top if at_top else term_bottom
             vwire("m1", xc, head, end)
             pin(net, xc, end, 1)
-    return term_bottom - 0.3, term_top + 0.3
 
 
 def interleave(counts):
@@ -224,12 +221,13 @@ def interleave(counts):
 
 # BIPOLARS
 def bipolar(x, y, up):
-    """npn13G2 with base and collector joined by a Metal1 strip on its left, and a stub
-    from that strip to a Via1 at 2.2 um above or below the centre. The emitter is on Metal2."""
     pcell("npn13G2", x, y)
+
+    # base to collector on the left
     rect("m1", x - 1.6, y - 1.26, x - 1.2, y + 1.25)
     rect("m1", x - 1.6, y + 1.01, x - 0.9, y + 1.25)
     rect("m1", x - 1.6, y - 1.26, x - 0.9, y - 1.02)
+
     tip = y + 2.2 if up else y - 2.2
     vwire("m1", x - 1.4, y, tip)
     via(1, x - 1.4, tip)
@@ -237,9 +235,8 @@ def bipolar(x, y, up):
 
 
 def bipolar_array(cx, cy):
-    """Q1 in the centre of a 3 by 3 array at 8 um pitch, the eight Q2 around it. The Q2 of a
-    row share a Metal2 bus below the row, and the buses meet on the left; Q1 leaves to the
-    right above its row. Emitters go to the ring on Metal3, one line a column."""
+    """Q1 in the centre, Q2 around it. Each row of Q2 shares a Metal2 bus below the row and
+    the buses meet on the left, while Q1 leaves to the right above its own row."""
     pitch = 8.0
     left, right = cx - 4.0, cx + 2 * pitch + 4.0
     for row in range(3):
@@ -255,12 +252,11 @@ def bipolar_array(cx, cy):
         hwire("m2", left, cx + 2 * pitch - 1.4, y - 2.2)
     vwire("m2", left, cy - 2.2, cy + 2 * pitch - 2.2)
     pin("e2", left, cy + 2 * pitch - 2.2, 2)
-    return left, right
 
 
 # BLOCKS
 def block_pins(draw_block):
-    """Pin centres of a block, read from a labelled copy drawn apart."""
+    """The top cell places the blocks unlabelled, so their pins are read from a labelled copy."""
     scratch = pya.Layout()
     scratch.dbu = ly.dbu
     scratch.technology_name = "sg13g2"
@@ -276,20 +272,15 @@ def block_pins(draw_block):
 
 
 def place_block(draw_block, x, y, nets):
-    if blocks is None:
-        return None
     cell = draw_block(ly, labels=False)
-    if cell.bbox().empty():
-        return None
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
     for name, (px, py) in block_pins(draw_block).items():
         pin(nets[name], x + px, y + py, 2)
-    return cell.dbbox().moved(x, y)
 
 
 def draw():
     # SUBSTRATE RESISTORS
-    # Row of R_b1, R_b2 and R_2, whose ratio sets the LSB's temperature coefficient
+    # R_2 spread through the R_b pair, as their ratio sets the LSB's drift
     row_b = ["dummy"] + interleave({"rb1": 49, "rb2": 49, "r2": 8}) + ["dummy"]
     resistor_row(3.0, 6.0, row_b, {
         "rb1": ("a", "vss"), "rb2": ("b", "vss"), "r2": ("b", "e2")}, "ptap1")
@@ -305,6 +296,8 @@ def draw():
     mos("nmosHV", cx + 24.0, cy + 6.0, "20u", "2u", 5, "vc", "nv", "vc")
     ring = (cx - 8.0, cy - 7.0, cx + 41.0, cy + 24.0)
     tap_ring("ptap1", *ring)
+
+    # emitters to the ring, one Metal3 line a column
     for col in range(3):
         x = cx + col * 8.0
         vwire("m3", x, ring[1] + 0.5, ring[3] - 0.5)
@@ -320,7 +313,7 @@ def draw():
     tap("ntap1", nwell[0] + 1.0, nwell[3] - 2.0, nwell[2] - 1.0, nwell[3] - 1.0)
     pin("vdda", 80.0, nwell[1] + 1.5, 1)
 
-    # Branch sources and cascodes, sources on the bottom bar
+    # branch sources and cascodes
     y = 106.0
     devices = [
         ("vg", "sa", "ca"), ("vc", "ca", "ap"),
@@ -332,20 +325,20 @@ def draw():
         w = "20u" if source == "so" else "40u"
         mos("pmosHV", 6.0 + i * 11.0, y, w, "1u", 5, gate, source, drain)
 
-    # Degeneration strings, every unit in the well
+    # degeneration strings
     row_s = ["dummy"] + interleave({"rsa": 19, "rso": 38, "rsb": 19, "rsv": 19}) + ["dummy"]
     resistor_row(8.0, 124.0, row_s, {
         "rsa": ("vdda", "sa"), "rsb": ("vdda", "sb"), "rso": ("vdda", "so"), "rsv": ("vdda", "sv")},
         "ntap1")
 
-    # Start-up injection into A
+    # start-up injection into A
     mos("pmosHV", 20.0, 140.0, "0.5u", "120u", 1, "ready_a", "vdda", "a")
 
     # LOOP AMPLIFIER AND START-UP
     if blocks is not None:
-        place_block(blocks.draw_ota, 160.0, 0.0, {
+        place_block(blocks.draw_ota, 40.0, 150.0, {
             "inp": "bp", "inm": "ap", "out": "vgo", "ibias": "ib", "vdda": "vdda", "vss": "vss"})
-        place_block(blocks.draw_startup, 222.0, 0.0, {
+        place_block(blocks.draw_startup, 166.0, 0.0, {
             "vg": "vg", "ready_a": "ready_a", "vdda": "vdda", "vss": "vss"})
 
 
@@ -378,7 +371,7 @@ def route():
     for net, x, y, level in pins:
         track = CHANNEL + TRACKS.index(net) * TRACK_PITCH
         if not free(net, x, min(y, track), max(y, track)):
-            print("blocked pin", net, x, y)
+            raise SystemExit("pin of %s at (%g, %g) is blocked on Metal3" % (net, x, y))
         reach.setdefault(net, []).append(drop(net, x, y, level))
     for net, x1, x2, y, level in bars:
         track = CHANNEL + TRACKS.index(net) * TRACK_PITCH
@@ -390,7 +383,7 @@ def route():
                 reach.setdefault(net, []).append(drop(net, x, y, level))
                 break
         else:
-            print("no room on bar", net, x1, x2, y)
+            raise SystemExit("no room on Metal3 above the %s bar at y = %g" % (net, y))
 
     # tracks, with the ports labelled at their left ends
     left = min(min(xs) for xs in reach.values()) - 2.0
@@ -406,7 +399,6 @@ def route():
 
 
 draw()
-for p in sorted(pins, key=lambda q: q[1]): print("PIN", p)
 route()
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)

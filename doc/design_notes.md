@@ -14,6 +14,12 @@ Each design failure met while building the first cut, with its cause and the fix
   - Six copies met both rows in range low (3.56% and -4.75%), but the stability bench found no operating point at ff_hot and -40 C.
   - Q1:Q2 as 4:32 at the same branch current, resistor units of 2u by 15.35u instead of 1u by 7.5u (four times the area at the same instance count), R_a of 11 units, R_2 of 7 and a 360 um2 OTA pair gave 1.3% sigma, and 5.56% at three sigma in range low. A 1% longer unit centred the spread (4.03% and -4.45%) but moved the start with 5 mV of OTA offset at ff_hot to -5.1%. That cut also gives the core a unit of another shape than the ladder's, so the ratio R_seg/R_b would move with the passives' corners, and it was not run at ss_cold or ff_hot.
 
+## Layout of the reference core
+
+- **pSD and EXTBlock spacing between resistor units.** Units at 1.4 um pitch leave 0.04 um between the pSD of neighbours and 0.2 um between their EXTBlock, against 0.31 um for both (pSD.b, EXTB.b). The script fills pSD, EXTBlock and SalBlock across each row, so the row is one region of each.
+- **Every ptap1 mirrored onto the origin in a test cell.** pya.DTrans(4, 3) is read as a rotation code and a mirror flag, not as an offset. Every instance is now placed with a DVector.
+- **Lower rppd heads left open in the first extraction.** A wire drawn from a higher to a lower point came out as a 0.2 um stub beside its end, so each lower joint missed its head and LVS saw 145 resistors where 15 were expected. The wire helpers now sort their ends, and the rows merge to the schematic's strings.
+
 ## Ready and pass devices
 
 - **ready_a high at low vdda during power-up.** C_d sat from X to ground, so X rose with vdda only through the weak pull-up and ready_a followed vdda. C_d now returns to vdda.
