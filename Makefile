@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SPICE_GENERATED = spice/ravik_units.spice spice/ravik_ladder.spice
 
-.PHONY: all spice rtl test ramp offset lsb startup stability vdda_off range_toggle kick signoff crossings layout layout_png clean
+.PHONY: all spice rtl test ramp offset lsb startup stability vdda_off range_toggle kick signoff crossings layout layout_png extracted clean
 
 all: spice rtl
 
@@ -49,6 +49,14 @@ $(LAYOUT_GDS): $(wildcard layout/ravik_refcore*.py)
 
 layout_png: $(LAYOUT_GDS) layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py
+
+# Magic's netlist drops selft=0 from every npn13G2, and self-heating stalls the core's
+# operating point, so the netlist that the benches simulate gets it back.
+extracted: build/extracted/ravik_refcore_selft0.spice
+
+build/extracted/ravik_refcore_selft0.spice: $(LAYOUT_GDS) spice/ravik_refcore.spice spice/ravik_units.spice spice/ravik_ota.spice spice/ravik_startup.spice
+	signoff extract -D refcore_netlist= signoff/refcore.toml ravik_refcore
+	sed 's/ npn13g2 / npn13g2 selft=0 /' build/extracted/ravik_refcore.spice > $@
 
 clean:
 	rm -rf build
