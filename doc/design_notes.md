@@ -19,7 +19,7 @@ Each design failure met while building the first cut, with its cause and the fix
 - **pSD and EXTBlock spacing between resistor units.** Units at 1.4 um pitch leave 0.04 um between the pSD of neighbours and 0.2 um between their EXTBlock, against 0.31 um for both (pSD.b, EXTB.b). The script fills pSD, EXTBlock and SalBlock across each row, so the row is one region of each.
 - **Every ptap1 mirrored onto the origin in a test cell.** pya.DTrans(4, 3) is read as a rotation code and a mirror flag, not as an offset. Every instance is now placed with a DVector.
 - **Lower rppd heads left open in the first extraction.** A wire drawn from a higher to a lower point came out as a 0.2 um stub beside its end, so each lower joint missed its head and LVS saw 145 resistors where 15 were expected. The wire helpers now sort their ends, and the rows merge to the schematic's strings.
-- **No operating point on the extracted core.** Magic's netlist gives every npn13G2 as `npn13g2 nx=1`, so the schematic's selft=0 is lost and self-heating stalls Newton as it did before (five of the six stability runs at tt ended with a timestep too small). `make extracted` writes a copy with selft=0 put back, and signoff/refcore.toml signs off on that copy. With it the stability bench converges (63.4 deg at tt, range low, 27 C, with the bench's 150 fF lump on vg still in place).
+- **No operating point on the extracted core.** Magic's netlist gives every npn13G2 as `npn13g2 nx=1`, so the schematic's selft=0 is lost and self-heating stalls Newton as it did before (five of the six stability runs at tt ended with a timestep too small). `make extracted` writes a copy with selft=0 put back, and signoff/refcore.toml signs off on that copy. With it the stability bench gives 56.5 to 69.4 deg at 14 of its 18 points, with the bench's 150 fF lump on vg still in place beside the extracted 112 fF. At tt and -40 C, and at ff_hot and 27 C, both ranges still end with a timestep too small in the transient operating point. A copy of the tt, -40 C deck without pre_layout=0 on the extracted MOS finished its operating point and gave 61.1 deg, so the failure belongs to Newton's path and not to the circuit.
 
 ## Ready and pass devices
 
