@@ -91,7 +91,7 @@ def bar(net, x1, x2, y, level):
 
 # MOS DEVICES
 def mos(kind, x, y, w, l, ng, gate, source, drain):
-    cell = pcell(kind, x, y, w=w, l=l, ng=str(ng))
+    pcell(kind, x, y, w=w, l=l, ng=str(ng))
     length = float(l.rstrip("u"))
     height = float(w.rstrip("u")) / ng
     pitch = length + 0.38
