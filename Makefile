@@ -44,7 +44,7 @@ LAYOUT_GDS = build/gds/ravik_refcore.gds
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): $(wildcard layout/ravik_refcore*.py)
+$(LAYOUT_GDS): layout/ravik_refcore.py
 	$(KLAYOUT) -r layout/ravik_refcore.py
 
 layout_png: $(LAYOUT_GDS) layout/plot_layout.py
