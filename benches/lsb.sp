@@ -44,11 +44,19 @@ xc15 vfb t15 clk nb q15 vdd 0 ravik_comparator
 * iteration limits, Newton fails in some mismatch samples, and the transient operating point
 * that ngspice falls back on can land in a wrong state.
 * rshunt gives the internal nodes of the rppd strings a path, which clears a singular matrix.
-.nodeset v(vg)=1.96 v(vc)=0.99 v(xcore.a)=0.665 v(xcore.b)=0.665 v(xcore.e2)=0.61
-.nodeset v(xcore.ap)=0.89 v(xcore.bp)=0.89 v(nb)=0.40
+.nodeset v(vg)={vdda-1.35} v(vc)=1.0 v(xcore.a)=0.70 v(xcore.b)=0.70 v(xcore.e2)=0.65
+.nodeset v(xcore.ap)=1.15 v(xcore.bp)=1.15 v(nb)=0.42 v(ready_a)={vdda} v(ready_d)={vdd}
+.nodeset v(xcore.xstart.d)={vdda} v(xcore.xstart.s)=1.04 v(xcore.xstart.t)=0.014
+.nodeset v(xmirror.rp)={vdda} v(xmirror.rh)={range*(vdda-0.2)} v(top)={0.976+0.076*range}
+.nodeset v(bot)={0.815-0.085*range} v(xmirror.rhb)={(1-range)*vdda} v(xmirror.rangeb)={(1-range)*vdd}
+.nodeset v(xmirror.ready_h)={vdda} v(xmirror.rpl)=0 v(xmirror.yd)=0
+.nodeset v(xcore.xota.first)={vdda-0.79} v(xcore.xota.mirror)={vdda-0.78} v(xcore.xota.tail)=0.42
+.nodeset v(xcore.xstart.w)=0.02 v(xcore.xstart.low)=0 v(xcore.xstart.x)=0
 .option itl1=500 itl2=1000 rshunt=1e12
 
-.save v(t1) v(t15) v(range) v(vdd) @n.xcore.xpa.nsg13_hv_pmos[ids]
+* The preamp-bias copy in the mirror has a branch's fingers and units, and stays a schematic
+* device when the core is extracted.
+.save v(t1) v(t15) v(range) v(vdd) @n.xmirror.xpn.nsg13_hv_pmos[ids]
 
 .control
 * Both sweeps start at 27 C, where the operating point converges, and walk outwards one
@@ -63,7 +71,7 @@ let cold_max = maximum(lsb)
 let cold_min = minimum(lsb)
 let lsb_27 = lsb[0]
 let lsb_cold_mv = lsb[10]*1e3
-let branch = @n.xcore.xpa.nsg13_hv_pmos[ids]
+let branch = @n.xmirror.xpn.nsg13_hv_pmos[ids]
 let i_branch_ua = branch[0]*1e6
 print lsb_cold_mv i_branch_ua
 set cold_error = "$&cold_error"

@@ -1,6 +1,7 @@
 Ravik reference core alone: loop gain at vg with lumped loads, and one branch copy
 
 .include ../spice/ravik_refcore.spice
+.include ../spice/ravik_units.spice
 
 .param vdda=3.3
 
@@ -13,9 +14,10 @@ iprobe 0 vg dc 0 ac 0
 
 * LOADS
 * Both mirror halves and the wires of the level above: an AC run of the mirror gives 0.60 pF
-* on vg and 0.97 pF on vc at tt (0.61 and 1.01 pF at ff_hot), and the wires add 150 and 100 fF.
-cvg vg 0 0.75p
-cvc vc 0 1.1p
+* on vg and 0.97 pF on vc at tt (0.61 and 1.01 pF at ff_hot), and the wires to the mirror add
+* 50 and 40 fF.
+cvg vg 0 0.65p
+cvc vc 0 1.0p
 cready ready_a 0 50f
 
 * BRANCH COPY

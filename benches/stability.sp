@@ -22,7 +22,7 @@ rfb vfbin vfb 200
 * the operating point is the closed loop's.
 vprobe vg vgo dc 0 ac 1
 iprobe 0 vg dc 0 ac 0
-xwvg vg 0 cparasitic c=150f
+xwvg vg 0 cparasitic c=50f
 
 * OPERATING POINT
 * Starts from the normal state, so Newton needs no transient operating point at -40 C, where
@@ -34,7 +34,9 @@ xwvg vg 0 cparasitic c=150f
 .nodeset v(xmirror.rp)={vdda} v(xmirror.rh)={range*(vdda-0.2)} v(top)={0.976+0.076*range}
 .nodeset v(bot)={0.815-0.085*range} v(xmirror.rhb)={(1-range)*vdda} v(xmirror.rangeb)={(1-range)*vdd}
 .nodeset v(xmirror.ready_h)={vdda} v(xmirror.rpl)=0 v(xmirror.yd)=0
-.option itl1=500 rshunt=1e12
+.nodeset v(xcore.xota.first)={vdda-0.79} v(xcore.xota.mirror)={vdda-0.78} v(xcore.xota.tail)=0.42
+.nodeset v(xcore.xstart.w)=0.02 v(xcore.xstart.low)=0 v(xcore.xstart.x)=0
+.option itl1=500 rshunt=1e11
 
 * CONVERTER CORE
 xcore vg vgo vc ready_a vdda 0 ravik_refcore

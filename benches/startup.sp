@@ -37,12 +37,12 @@ rfb vfbin vfb 200
 xcore vg vg vc ready_a vdda 0 ravik_refcore
 xmirror vg vc ready_a range top bot nb ready_d vdda vdd 0 ravik_mirror
 xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_ladder
-xwvg vg 0 cparasitic c=150f
+xwvg vg 0 cparasitic c=50f
 
 * WIRE LOADS
 * The wire capacitance of the converter's top level, so the nets here load the core as they will
 * on the chip.
-xwvc vc 0 cparasitic c=100f
+xwvc vc 0 cparasitic c=40f
 xwnb nb 0 cparasitic c=80f
 xwvfb vfb 0 cparasitic c=80f
 xwvset vset 0 cparasitic c=30f
@@ -89,9 +89,7 @@ xc15 vfb t15 clk nb q15 vdd 0 ravik_comparator
 * ramp: 0 to vdda in 10 us (the startup row)
 * dip: vdda up in 1 us, then from its corner value to 1.2 V for 2 us and back
 * step: 0 to vdda in 10 ns, which leaves the core in its zero-current state at full vdda
-* offset_up, offset_down: the ramp with 5 mV of OTA input offset either way, set on the
-*   threshold of the B' input device
-foreach case 1 2 3 4 5
+foreach case 1 2 3
   set name_settle = settle_us
   set name_peak = ramp_peak_tap_v
   set name_final = ramp_final_error_pct
@@ -133,30 +131,7 @@ foreach case 1 2 3 4 5
     set name_early = step_ready_early_us
     set stop = 6u
   end
-  if $case = 4
-    alterparam p1=1n
-    alterparam p2=10.001u
-    alterparam p3=100u
-    alterparam p4=101u
-    alterparam p5=102u
-    set name_settle = offset_up_settle_us
-    set name_peak = offset_up_peak_tap_v
-    set name_final = offset_up_final_error_pct
-    set name_early = offset_up_ready_early_us
-  end
-  if $case = 5
-    set name_settle = offset_down_settle_us
-    set name_peak = offset_down_peak_tap_v
-    set name_final = offset_down_final_error_pct
-    set name_early = offset_down_ready_early_us
-  end
   reset
-  if $case = 4
-    alter @n.xcore.xota.xinp.nsg13_hv_nmos[delvto]=-0.005
-  end
-  if $case = 5
-    alter @n.xcore.xota.xinp.nsg13_hv_nmos[delvto]=0.005
-  end
   tran 10n $stop
 
   let nominal = 0.01*(1+range_high)

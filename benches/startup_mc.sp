@@ -31,12 +31,12 @@ rfb vfbin vfb 200
 xcore vg vg vc ready_a vdda 0 ravik_refcore
 xmirror vg vc ready_a range top bot nb ready_d vdda vdd 0 ravik_mirror
 xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_ladder
-xwvg vg 0 cparasitic c=150f
+xwvg vg 0 cparasitic c=50f
 
 * WIRE LOADS
 * The wire capacitance of the converter's top level, so the nets here load the core as they will
 * on the chip.
-xwvc vc 0 cparasitic c=100f
+xwvc vc 0 cparasitic c=40f
 xwnb nb 0 cparasitic c=80f
 xwvfb vfb 0 cparasitic c=80f
 xwvset vset 0 cparasitic c=30f

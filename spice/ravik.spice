@@ -34,9 +34,10 @@ xcmp15 vfb t15 clk nb therm15 vdd vss ravik_comparator
 
 * WIRE LOADS
 * Estimated from a floorplan with the core beside the ladder and the comparators in one row
-* at a 20 um pitch: about 0.2 fF/um on Metal2 to Metal4.
-xwvg vg vss cparasitic c=150f          ; 700 um to the core, mirror and copies
-xwvc vc vss cparasitic c=100f
+* at a 20 um pitch: about 0.2 fF/um on Metal2 to Metal4. The reference core's own wiring comes
+* with its extracted netlist, so vg and vc carry only the route to the mirror here.
+xwvg vg vss cparasitic c=50f           ; about 250 um from the core to the mirror and along it
+xwvc vc vss cparasitic c=40f
 xwnb nb vss cparasitic c=80f           ; along the comparator row
 xwclk clk vss cparasitic c=120f        ; along the comparator row and to the encoder
 xwvfb vfb vss cparasitic c=80f

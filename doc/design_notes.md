@@ -20,6 +20,12 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Every ptap1 mirrored onto the origin in a test cell.** pya.DTrans(4, 3) is read as a rotation code and a mirror flag, not as an offset. Every instance is now placed with a DVector.
 - **Lower rppd heads left open in the first extraction.** A wire drawn from a higher to a lower point came out as a 0.2 um stub beside its end, so each lower joint missed its head and LVS saw 145 resistors where 15 were expected. The wire helpers now sort their ends, and the rows merge to the schematic's strings.
 - **No operating point on the extracted core.** Magic's netlist gives every npn13G2 as `npn13g2 nx=1`, so the schematic's selft=0 is lost and self-heating stalls Newton as it did before (five of the six stability runs at tt ended with a timestep too small). `make extracted` writes a copy with selft=0 put back, and signoff/refcore.toml signs off on that copy. With it the stability bench gives 56.5 to 69.4 deg at 14 of its 18 points, with the bench's 150 fF lump on vg still in place beside the extracted 112 fF. At tt and -40 C, and at ff_hot and 27 C, both ranges still end with a timestep too small in the transient operating point. A copy of the tt, -40 C deck without pre_layout=0 on the extracted MOS finished its operating point and gave 61.1 deg, so the failure belongs to Newton's path and not to the circuit.
+- **Nulling resistor drawn ten times too long.** The rppd PCell takes l as the length of one segment, so l=220u with nine bends drew 2.2 mm and made the OTA cell 269 um tall. Ten segments of 20.86 um with nine bends give the 220 um of effective length in the kit's model, because each bend adds about 1.27 um there.
+- **LVS saw Xnull at 228.22 um against 220 um.** Magic counts the whole width of every bend as length. The schematic now gives Xnull as the PCell draws it (l=20.855u b=9), which the model turns into 219.96 um. The segment stays on the 5 nm drawing grid, which 20.859 um missed in the kit's DRC. The nulling-resistor fault patch was moved to the new line.
+- **Stability lost its operating point with Xnull at l=20.86u b=9.** At range 1 and -40 C, at tt and at ss_cold, Newton ended in the NaN solution already seen at vset in the start-up benches, while the same bench with l=220u converged at all 18 points. The two lengths differ by 8 nm of model length, so this is the same fragile sequence of steps and not the resistor. With l=20.855u all 18 points converge (stability at tt, ss_cold and ff_hot). The worst margin stays 61.07 deg at ff_hot and 125 C, and every point is within 0.03 deg of the unbent resistor but ff_hot at range 1 and -40 C, whose operating point moved its gain by 0.16 dB and its margin from 63.8 to 64.9 deg.
+- **The benches on the extracted core.** With the layout key in signoff/ravik.toml, lsb, startup, startup_mc, stability and ramp simulate the extracted core. The top level's wire loads on vg and vc dropped from 150 and 100 fF to 50 and 40 fF, because the core's own wiring (112 fF on vg, 75 fF on vc) now comes with its netlist. The lsb bench read the branch current from the core's xpa, which the extracted netlist renames, so it reads the mirror's preamp-bias copy, which has a branch's fingers and units. Its node set still held the first cut's A' and B' and took minutes of source stepping on the extracted core; it now uses the stability bench's set, and every point converges by Newton.
+- **Stability on the extracted core lost its operating point at tt, -40 C, range high.** Newton, gmin and source stepping and the transient operating point all ended in NaN at a Q2 instance, with or without node sets for the OTA and start-up, KLU, a larger gmin, more stepping or a slower transient operating point. A 100 Gohm shunt on every node (rshunt 1e11 in place of 1e12) lets the transient operating point finish, and the margin there (65.33 deg) equals range low's within 0.01 deg. Nine of the 18 runs still reach their point through the transient operating point, and each gives the sign and margin of its neighbours. A 1 Gohm shunt converges by Newton but moves the operating point, so it is not used.
+- **OTA offset cannot be planted in the extracted core.** The start-up cases with 5 mV of OTA offset alter the threshold of the schematic's xinp, which the extracted netlist splits into four fingers under other names, and ngspice stops at the alter. Those cases now run in their own deck (startup_offset), so the startup row's deck stays clean, and rows offset_up_start and offset_down_start stand in signoff/pending.
 
 ## Ready and pass devices
 
@@ -62,9 +68,3 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Ramp still over its CPU budget of 6 minutes.** Two more cuts were measured on one ramp (range low, vset 0.85 V, fclk 100 MHz) with other runs beside it. A power-up of 3 us in place of 5 us (ready_d rises at 1.75 us and the ladder span is within 0.5% at 1.86 us at ss_cold) saved only 2.5% of CPU (522 to 509 s at ss_cold), because the clock is held low there and the steps are cheap. A reltol of 2e-4 in the ramp deck cut the CPU by 25% at ss_cold (522 to 391 s) and 17% at tt (441 to 365 s) with every code of every cycle equal, but at ff_hot, range high, vset 0.95 V the run stopped with a time step too small at 6.09 us. Neither cut is in.
 - **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
-
-## Layout
-
-- **Nulling resistor drawn ten times too long.** The rppd PCell takes l as the length of one segment, so l=220u with nine bends drew 2.2 mm and made the OTA cell 269 um tall. Ten segments of 20.86 um with nine bends give the 220 um of effective length in the kit's model, because each bend adds about 1.27 um there.
-- **LVS saw Xnull at 228.22 um against 220 um.** Magic counts the whole width of every bend as length. The schematic now gives Xnull as the PCell draws it (l=20.855u b=9), which the model turns into 219.96 um. The segment stays on the 5 nm drawing grid, which 20.859 um missed in the kit's DRC. The nulling-resistor fault patch was moved to the new line.
-- **Stability lost its operating point with Xnull at l=20.86u b=9.** At range 1 and -40 C, at tt and at ss_cold, Newton ended in the NaN solution already seen at vset in the start-up benches, while the same bench with l=220u converged at all 18 points. The two lengths differ by 8 nm of model length, so this is the same fragile sequence of steps and not the resistor. With l=20.855u all 18 points converge (stability at tt, ss_cold and ff_hot). The worst margin stays 61.07 deg at ff_hot and 125 C, and every point is within 0.03 deg of the unbent resistor but ff_hot at range 1 and -40 C, whose operating point moved its gain by 0.16 dB and its margin from 63.8 to 64.9 deg.
