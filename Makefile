@@ -50,13 +50,13 @@ $(LAYOUT_GDS): layout/ravik_refcore.py
 layout_png: $(LAYOUT_GDS) layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py
 
-# Magic's netlist drops selft=0 from every npn13G2, and self-heating stalls the core's
-# operating point, so the netlist that the benches simulate gets it back.
-extracted: build/extracted/ravik_refcore_selft0.spice
+# Magic's netlist loses selft=0 on every npn13G2 and leaves each rppd body as a floating net,
+# so the benches simulate the copy that layout/extracted_netlist.py writes.
+extracted: build/extracted/ravik_refcore_sim.spice
 
-build/extracted/ravik_refcore_selft0.spice: $(LAYOUT_GDS) spice/ravik_refcore.spice spice/ravik_units.spice spice/ravik_ota.spice spice/ravik_startup.spice
+build/extracted/ravik_refcore_sim.spice: $(LAYOUT_GDS) layout/extracted_netlist.py spice/ravik_refcore.spice spice/ravik_units.spice spice/ravik_ota.spice spice/ravik_startup.spice
 	signoff extract -D refcore_netlist= signoff/refcore.toml ravik_refcore
-	sed 's/ npn13g2 / npn13g2 selft=0 /' build/extracted/ravik_refcore.spice > $@
+	$(PYTHON) layout/extracted_netlist.py build/extracted/ravik_refcore.spice $@
 
 clean:
 	rm -rf build
