@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. Figures come from the schematic; none comes from an extracted layout or from the model, because neither exists yet. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. The reference core is now drawn, and every bench that instantiates it (ramp, lsb, startup, startup_mc, stability, vdda_off) simulates its extracted netlist in CI; the comparators, mirror, ladder and clock buffer are still schematics. Figures from an earlier schematic run say so. No figure comes from the model, which is not built yet. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Tian's double injection at vg with the operating point and loads in place.
      - stability bench, phase_margin row, both ranges and three temperatures
-     - 61.4 deg worst (ff_hot, 125 C); 66.0 to 70.4 deg at tt and 69.7 to 74.9 deg at ss_cold (stability, CI).
+     - 57.5 deg worst on the extracted core (ff_hot, 125 C); 62.6 to 65.5 deg at tt and 66.7 to 70.5 deg at ss_cold (stability, CI). The schematic gave 61.1 deg, so extraction costs about 3.6 deg at ff_hot. The planted nulling-resistor fault, drawn and netlisted alike, gives 37 to 50 deg (stability, fault runs).
    * - DR5
      - At ss_cold with vset 0.95 V and range high, t15 and the ramp end lie above vdd.
      - serious
@@ -48,19 +48,19 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - 128 samples, bisection inside one run, faults aimed at short benches (lsb and stability). The ramp holds the clock low while the reference starts. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when the d_cosim encoder is present, and the ladder segments are single kit devices with m.
      - CPU time of one ramp at tt and ss_cold; CI wall time
-     - xtrtol cut a 16-cycle ramp at tt from 259 to 173 s of CPU with every code equal (profiling runs). A full ramp at ss_cold took 661 s of wall time with other runs beside it before the change, over the 6-minute budget. A step cap and a looser reltol reached 274 s but made the step collapse at the first clock edges with the larger comparator, so they are out (design notes). In CI on a clean clone each full ramp took 422 to 464 s of wall time with seven other runs beside it (7.0 minutes at tt, up to 7.7 at ss_cold), so the 6-minute budget is still missed, and the whole CI took 2598 s on 8 cores.
+     - xtrtol cut a 16-cycle ramp at tt from 259 to 173 s of CPU with every code equal (profiling runs). A step cap, a shorter power-up and a looser reltol were measured and left out (design notes). On the schematic each full ramp took 422 to 464 s of wall time in CI with seven other runs beside it and the whole CI 2598 s on 8 cores. With the extracted core each ramp takes 690 to 753 s and the spec check alone 3822 s (CI of 8cc1f87), so the 6-minute budget and the 30-minute aim are both missed; listed open in signoff/pending (ramp_cpu_budget).
    * - DR7
      - V_BE and the zero-TC ratio taken from the wrong device.
      - serious
      - Ratio set from a DC sweep with the kit's npn13G2: R_b 49 units, R_2 8 units (6.1), mirrors 3.8 and 7.6 times.
      - lsb bench (lsb_accuracy at every corner, lsb_drift at tt)
-     - LSB error 0.20 to 0.83% over every corner and temperature, drift 19.5 to 20.5 ppm/C at tt (lsb, CI).
+     - On the extracted core the LSB error is 0.20 to 1.10% at 11 of 12 points, and the drift 19.5 to 22.9 ppm/C at tt (lsb, CI). At ss_cold, range high, vset 0.95 V the temperature sweep lands in a false operating point and reads 100%, listed open in signoff/pending; the schematic gave 0.83% at worst.
    * - DR8
      - After a dip to 1.2 V at ss_cold the capacitively held sense node never re-arms.
      - serious
      - Current-sensing start-up with a defined operating point: M_p copies the branch current into a copy of R_b, M_n pulls T down above the V_BE onset, M_s pulls vg down while T is high. The ready delay is a quarter copy of the branch current charging C_d, so it follows the loop over process, temperature and vdda.
      - startup bench: ramp from zero at every corner, dip, start at full vdda; startup row
-     - The core re-arms after the dip at every corner. The startup row is met at every corner, 0.107 us at worst (ff_hot, range low), where the weak pull-up of the first cut gave 1.58 us at ss_cold (startup, CI).
+     - The core re-arms after the dip at every corner. The startup row is met at every corner on the extracted core, 0.016 us at worst (ss_cold; 0.107 us at ff_hot on the schematic), where the weak pull-up of the first cut gave 1.58 us at ss_cold (startup, CI).
    * - DR9
      - With vdda at 0 V the encoder reports codes near 0 and vset feeds the source mirror's well.
      - serious
@@ -72,7 +72,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Pass devices off until ready_a; mirror outputs parked below ladder level; rp ramps over about 100 ns.
      - startup bench, peak tap voltage in three start cases
-     - The highest tap is 1.054 V over every corner, both ranges and the three start cases (startup, CI). An earlier cut, whose parks let go before the pass devices closed, reached 1.37 V (design notes).
+     - The highest tap is 1.058 V over every corner, both ranges and the three start cases (startup, CI, extracted core). An earlier cut, whose parks let go before the pass devices closed, reached 1.37 V (design notes).
    * - DR11
      - Switching a mirror half off kicks vg and disturbs some 40 conversions.
      - moderate
@@ -100,9 +100,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R3
      - Rows held on the extracted core are judged in the schematic configuration.
      - serious
-     - The rows stay open until signoff/refcore.toml judges the extracted netlist.
-     - signoff/pending (extracted_rows)
-     - Not built yet: the core has no layout.
+     - The core is drawn by layout/ravik_refcore.py. signoff/refcore.toml checks DRC, LVS and extraction and holds the core's phase margin alone, and signoff/ravik.toml simulates the extracted core in every bench that includes it.
+     - signoff/refcore.toml (drc, lvs, pex, refcore_phase_margin, fault rb_unit_missing); ravik.toml rows lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows
+     - DRC clean, LVS match of 475 devices and 6 ports, 52,182 um2 and 1,946 fF of wiring; the core alone keeps 57.2 deg at ff_hot (refcore, CI). With the extracted core in ravik.toml, lsb_accuracy holds at 11 of 12 points, and lsb_drift, startup, phase_margin and the ramp rows hold at every point (CI). The fault rb_unit_missing is caught by LVS.
    * - R4
      - A vdda step of 0.6 V in 100 ns inside the 3.0 to 3.6 V range moves the LSB by up to 22% for about 0.25 us while ready_d stays high. The LSB follows the slew of vdda, about 3.6% per V/us at tt, and the ready circuit sees only the current onset and a railed vg.
      - serious
@@ -138,4 +138,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - None in the design yet. Three cuts were tried (design notes): four and six copies of each branch, and Q1:Q2 as 4:32 with resistor units of four times the area. The best gave 4.03% and -4.45% in range low, but moved a start with OTA offset out of 5% and gave the core a unit of another shape than the ladder's.
      - lsb bench, rows lsb_mismatch_high and lsb_mismatch_low, 30 samples at tt, both ranges
-     - Open: 6.63% (range low) and -6.69% (range high) at three sigma, every sample converging since the bench sets its operating point near the normal state (lsb, 30 samples, tt). Listed in signoff/pending.
+     - Open: 7.80% (range low) and -7.60% (range high) at three sigma on the extracted core, whose mismatch is drawn finger by finger (lsb, 30 samples, tt, CI); 6.63% and -6.69% on the schematic. The same spread puts 3 of 60 start-up samples just outside 5% (startup_mismatch, 5.39%). Listed in signoff/pending.

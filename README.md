@@ -21,44 +21,54 @@ The LSB sets the controller's loop gain, so it comes from a resistor-compensated
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet and the model is not built). The three corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_hot (1.32 V, 3.6 V, 125 C). Each figure names its bench run: "CI" is the signoff run that .ci/run makes, and the other runs are `signoff sim` runs of the same bench on the design as it stands, made while the blocks were changed.
+The reference core is drawn, and every bench that includes it simulates its extracted netlist; the mirror, ladder, comparators and clock buffer are still schematics, and the model is not built. The three corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -40 C) and ff_hot (1.32 V, 3.6 V, 125 C). "CI" is the signoff run that .ci/run made on a clean clone of commit 8cc1f87 (8 cores, empty HOME), and "on the schematic" names the last CI before the layout (commit 2cd945b).
 
 | Row | Limit | Figure (worst) | Where, run | Status |
 |---|---|---|---|---|
 | transitions_tt | 0.5 LSB | 0.125 LSB | tt, both ranges, both setpoints (ramp, CI) | met |
-| transitions | 0.5 LSB | 0.25 LSB | ss_cold, range low, both setpoints (ramp, CI); 0.125 LSB at tt and ff_hot | met |
+| transitions | 0.5 LSB | 0.25 LSB | ss_cold, range low (ramp, CI); 0.125 LSB at tt and ff_hot | met |
 | transitions_200msps (stretch) | 0.5 LSB | 0.25 LSB | every corner, range low (ramp, CI) | met |
 | power | 3.0 mW | 1.23 mW | tt, range high (ramp, CI) | met |
-| offset_sigma | 2.5 mV | 1.69 mV | tt, vcm 1.10 V, 30 samples (1.68 mV at 0.68 V) (offset) | met |
-| lsb_accuracy | 5% | 0.83% | ss_cold (lsb; 0.35% at tt) | met |
-| lsb_drift | 200 ppm/C | 20.5 ppm/C | tt, range low, vset 0.95 V (lsb) | met |
-| lsb_drift_stretch (stretch) | 100 ppm/C | 20.5 ppm/C | tt (lsb) | met |
-| startup | 1 us | 0.107 us | ff_hot, range low (startup; 0.007 us at ss_cold, 0 at tt) | met |
-| phase_margin | 55 deg | 61.1 deg | ff_hot, 125 C (stability; 65.7 to 70.0 at tt, 69.4 to 74.6 at ss_cold) | met |
+| offset_sigma | 2.5 mV | 1.69 mV | tt, vcm 1.10 V, 30 samples (offset, CI; comparator schematic) | met |
+| lsb_accuracy | 5% | 1.10% at 11 of 12 points | ss_cold, range high, vset 0.85 V (lsb, CI); the twelfth point (ss_cold, range high, vset 0.95 V) lands in a false operating point and reads 100% | open, pending |
+| lsb_drift | 200 ppm/C | 22.9 ppm/C | tt, range low, vset 0.95 V (lsb, CI) | met |
+| lsb_drift_stretch (stretch) | 100 ppm/C | 22.9 ppm/C | tt (lsb, CI) | met |
+| startup | 1 us | 0.016 us | ss_cold, range low (startup, CI) | met |
+| phase_margin | 55 deg | 57.5 deg | ff_hot, 125 C (stability, CI; 61.1 deg on the schematic) | met |
 | model_agreement, encoder_*, flow_* | | no bench yet | | pending |
 
-The project's own rows (benches startup, startup_mc, vdda_off, offset, lsb):
+The project's own rows (benches startup, startup_offset, startup_mc, vdda_off, offset, lsb), from the same CI:
 
 | Row | Limit | Figure (worst) | Where | Status |
 |---|---|---|---|---|
-| vdda_off_vset_current | 1 uA | 0.009 uA | tt | met |
+| vdda_off_vset_current | 1 uA | 0.027 uA | tt | met |
 | vdda_off_outputs | 0.5 | 0 (ready, code and flags low) | tt | met |
-| ramp_peak_tap, dip_peak_tap, step_peak_tap | 1.32 V | 1.058 V | every corner | met |
+| ramp_peak_tap, dip_peak_tap, step_peak_tap | 1.32 V | 1.058 V | ss_cold, range high | met |
 | ramp_ready_early, step_ready_early | 0 us | 0 us | every corner | met |
-| dip_ready_early | 0 us | 0.12 us | ff_hot, range high | missed, pending |
-| offset_up_start, offset_down_start | -5 to 5% | -4.58% and 4.58% | ff_hot and ss_cold | met |
-| startup_mismatch | -5 to 5%, every sample | 4.57% | ss_cold sample 6, 30 samples at tt and at ss_cold | met |
+| dip_ready_early | 0 us | 0.15 us | ff_hot, range high (0.12 us on the schematic) | missed, pending |
+| offset_up_start, offset_down_start | -5 to 5% | not measured | the bench cannot plant the OTA offset in the extracted core; -4.58% and 4.58% on the schematic | pending |
+| startup_mismatch | -5 to 5%, every sample | 5.39% | tt sample 26, 3 of 60 samples outside (4.57% on the schematic) | missed, pending |
 | offset_mean | -1 to 1 mV | 0.33 mV | tt, vcm 1.10 V, 30 samples | met |
-| offset_sigma_corners | 2.5 mV | 2.38 mV | ff_hot, vcm 1.10 V (1.44 mV at ss_cold) | met |
+| offset_sigma_corners | 2.5 mV | 2.38 mV | ff_hot, vcm 1.10 V (1.42 mV at ss_cold) | met |
 | decision_time | 1.5 ns | 0.87 ns | ff_hot, every sample | met |
-| lsb_mismatch_high | 5% | 6.63% | tt, range low, mean plus 3 sigma of 30 samples | missed, pending |
-| lsb_mismatch_low | -5% | -6.69% | tt, range high, mean minus 3 sigma | missed, pending |
+| lsb_mismatch_high | 5% | 7.80% | tt, range low, mean plus 3 sigma of 30 samples (6.63% on the schematic) | missed, pending |
+| lsb_mismatch_low | -5% | -7.60% | tt, range high, mean minus 3 sigma (-6.69% on the schematic) | missed, pending |
 
-The crossings of the specification's ranges beyond the three corners are in doc/crossings.md (make crossings). Three cases miss a row there and stand in signoff/pending: the comparator's offset with vdd at 1.08 V and 125 C (6.54 mV at ff), the startup row with vdda ending at 3.6 V (1.52 us at tt), and one start-up case at ss, -40 C and 3.6 V that gives no figure.
+signoff/refcore.toml judges the drawn core alone: DRC clean, LVS match, and refcore_phase_margin 57.2 deg at ff_hot (69.8 deg at ss_cold) with the mirror's gates lumped on vg and vc (refcore bench, CI).
+
+The crossings of the specification's ranges beyond the three corners are in doc/crossings.md (make crossings, run on the schematic before the layout). Three cases miss a row there and stand in signoff/pending: the comparator's offset with vdd at 1.08 V and 125 C (6.54 mV at ff), the startup row with vdda ending at 3.6 V (1.52 us at tt), and one start-up case at ss, -40 C and 3.6 V that gives no figure.
+
+## Layout
+
+The reference core (ravik_refcore with its OTA and start-up) is drawn by layout/ravik_refcore.py, one KLayout script that places the kit's PCells and draws every wire by hand (`make layout`, which writes build/gds/ravik_refcore.gds). The nine npn13G2 form a 3 by 3 array with Q1 in the centre. Every branch resistor is a string of the 1 um by 7.5 um rppd unit of the ladder, interleaved with its partners in one row with a dummy at each end, and the degeneration strings sit with the branch PMOS in one well on vdda. The OTA's input pair is interleaved ABBA.
+
+signoff/refcore.toml (kind analog) checks the drawn core. In its run on a clean clone (CI) the kit's DRC deck finds no error (LU.b included), LVS matches 475 devices and 6 ports, the core takes 52,182 um2 (232 by 225 um), and Magic extracts 1,946 fF of wiring, 112 fF of it on vg and 75 fF on vc. The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
+
+The benches simulate the extracted core through `make extracted`, which puts back the schematic's selft=0 on the bipolars and drops the rppd bodies that Magic leaves as floating nets (765 fF, almost all of it to the well and substrate that the rppd model already carries). With those nets a 3 us start-up took 254 s of CPU instead of 8 s. The core's layout is in doc/ravik_refcore_layout.png.
 
 ## CPU time
 
-The ramp sets the CI time, because signoff runs its 18 points in waves of eight. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when an XSPICE device is present. On a 16-cycle ramp at tt this cut the CPU time from 259 to 173 s with every code equal. In CI on a clean clone (8 cores) each full ramp took 422 to 464 s of wall time with seven other runs beside it: about 7.0 minutes at tt and 7.3 to 7.7 minutes at ss_cold, against the budget of 6 minutes, which is still missed. A 10 ns step cap and a looser reltol brought one run to 274 s but made the step collapse at the first clock edges with the larger comparator (design notes), so neither is in. The whole CI on a clean clone took 2598 s (43.3 minutes, 329 CPU minutes) on 8 cores, over the aim of 30 minutes, and ended SIGNOFF FAIL only because the planted nulling-resistor fault crashed its bench instead of failing its row; that fault now stands in signoff/pending as a listed miss. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
+The ramp sets the CI time, because signoff runs its 18 points in waves of eight. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when an XSPICE device is present; on a 16-cycle ramp at tt this cut the CPU time from 259 to 173 s with every code equal. With the extracted core each full ramp took 690 to 753 s of wall time in CI with seven other runs beside it (11.5 to 12.0 minutes at tt, 11.8 to 12.6 at ss_cold), against 7.0 to 7.7 minutes on the schematic and the plan's budget of 6 minutes, which stays open in signoff/pending. A step cap, a shorter power-up and a looser reltol were measured and left out (design notes). The spec check of signoff/ravik.toml took 3822 s in that CI. The whole CI wall time is given in the closing record of the run (CI_WALL). Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
 
 ## Using it
 
@@ -69,7 +79,7 @@ make ramp      # converts at typical and prints every transition
 make test      # the project's own tests: transition finder and encoder in d_cosim
 ```
 
-`make lsb`, `make offset`, `make startup` and `make stability` run the other benches at tt (`CORNER=ss_cold` picks another corner). `make crossings` runs the short benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about two CPU hours). `.ci/run` installs what it needs, builds from source, runs `make test`, then `signoff run` on each configuration in signoff/.
+`make lsb`, `make offset`, `make startup` and `make stability` run the other benches at tt (`CORNER=ss_cold` picks another corner). `make crossings` runs the short benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about two CPU hours). `make layout` draws the reference core and `make extracted` writes the netlist that the benches simulate. `.ci/run` installs what it needs, builds from source, runs `make test`, `make layout extracted`, then `signoff run` on each configuration in signoff/.
 
 ## Sign-off
 
@@ -83,5 +93,6 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | rtl/ | the encoder and its d_cosim wrapper |
 | benches/ | plain ngspice decks, and transitions.py, the ramp's post script |
 | tests/ | tests of transitions.py (cases in tests/cases/) and a digital-only d_cosim deck |
-| signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | ravik_refcore.py, the KLayout script of the reference core; extracted_netlist.py, which writes the netlist that the benches simulate; plot_layout.py |
+| signoff/ | ravik.toml and refcore.toml, the locked limits and the pending list |
 | doc/ | the design review table and the design notes |
