@@ -68,7 +68,7 @@ The benches simulate the extracted core through `make extracted`, which puts bac
 
 ## CPU time
 
-The ramp sets the CI time, because signoff runs its 18 points in waves of eight. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when an XSPICE device is present; on a 16-cycle ramp at tt this cut the CPU time from 259 to 173 s with every code equal. With the extracted core each full ramp took 690 to 753 s of wall time in CI with seven other runs beside it (11.5 to 12.0 minutes at tt, 11.8 to 12.6 at ss_cold), against 7.0 to 7.7 minutes on the schematic and the plan's budget of 6 minutes, which stays open in signoff/pending. A step cap, a shorter power-up and a looser reltol were measured and left out (design notes). The spec check of signoff/ravik.toml took 3822 s in that CI. The whole CI wall time is given in the closing record of the run (CI_WALL). Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
+The ramp sets the CI time, because signoff runs its 18 points in waves of eight. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when an XSPICE device is present; on a 16-cycle ramp at tt this cut the CPU time from 259 to 173 s with every code equal. With the extracted core each full ramp took 690 to 753 s of wall time in CI with seven other runs beside it (11.5 to 12.0 minutes at tt, 11.8 to 12.6 at ss_cold), against 7.0 to 7.7 minutes on the schematic and the plan's budget of 6 minutes, which stays open in signoff/pending. A step cap, a shorter power-up and a looser reltol were measured and left out (design notes). The spec check of signoff/ravik.toml took 3822 s in that CI. The whole CI took 4607 s (76.8 minutes, 501 CPU minutes of user time) on 8 cores, over both the 45-minute limit and the 30-minute aim of the plan but inside CI's 120 minutes. It ended SIGNOFF FAIL for signoff/ravik.toml, because lsb_accuracy at one point, startup_mismatch, the two offset starts and the mirror fault were not yet listed in signoff/pending; they are now, with their reasons. signoff/refcore.toml ended SIGNOFF PASS. Rows that are not met and parts that are not built stand in signoff/pending, which CI prints.
 
 ## Using it
 
