@@ -25,9 +25,10 @@ iprobe 0 vg dc 0 ac 0
 xwvg vg 0 cparasitic c=50f
 
 * OPERATING POINT
-* Starts from the normal state, so Newton needs no transient operating point at -40 C, where
-* the fallback can stop with a time step too small. The values are those of the converged
-* operating point at 27 C, with the supplies and range taken from the corner.
+* Starts near the normal state: the values are those of the converged operating point at 27 C,
+* with the supplies and range taken from the corner. On the extracted core some runs still
+* reach their point through ngspice's transient fallback, and at tt, -40 C, range high that
+* fallback ends in NaN unless every node has a 100 Gohm shunt; 1 Gohm moves the operating point.
 .nodeset v(vg)={vdda-1.35} v(vc)=1.0 v(xcore.a)=0.70 v(xcore.b)=0.70 v(xcore.e2)=0.65
 .nodeset v(xcore.ap)=1.15 v(xcore.bp)=1.15 v(nb)=0.42 v(ready_a)={vdda} v(ready_d)={vdd}
 .nodeset v(xcore.xstart.d)={vdda} v(xcore.xstart.s)=1.04 v(xcore.xstart.t)=0.014
