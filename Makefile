@@ -31,10 +31,11 @@ test: all
 	grep -q '^cosim_failures = 0$$' build/encoder_cosim.log
 
 # BENCHES AT ONE CORNER
-ramp offset lsb startup stability vdda_off range_toggle kick hysteresis agreement characterise: all
+# signoff/ravik.toml simulates the drawn core's extracted netlist, so every bench needs it.
+ramp offset lsb startup stability vdda_off range_toggle kick hysteresis agreement characterise: all extracted
 	signoff sim signoff/ravik.toml $@ --corner $(CORNER)
 
-signoff: all
+signoff: all extracted
 	signoff run signoff/ravik.toml
 
 # ENCODER THROUGH THE STOCK OPENROAD FLOW
@@ -42,7 +43,7 @@ flow:
 	flow/run.sh build/flow
 
 # CROSSINGS, OUTSIDE CI
-crossings: all
+crossings: all extracted
 	$(PYTHON) crossings/run_crossings.py --jobs $(JOBS)
 
 # MODEL LINEARITY, OUTSIDE CI
@@ -50,7 +51,7 @@ OFFSET_SIGMA_MV ?= 1.69
 OFFSET_SIGMA_SOURCE ?= the offset bench at tt, vcm 1.10 V, 30 samples (CI, commit 8cc1f87)
 LINEARITY_SEED ?= 1
 
-linearity: all
+linearity: all extracted
 	signoff sim signoff/ravik.toml characterise --corner tt -j $(JOBS) --out build/linearity/characterise
 	$(PYTHON) model/linearity.py build/linearity/characterise/spec/characterise/tt/ravik_model.params \
 		--sigma-mv $(OFFSET_SIGMA_MV) --sigma-source "$(OFFSET_SIGMA_SOURCE)" --seed $(LINEARITY_SEED) \
