@@ -21,8 +21,6 @@ ROUTE_WIRE = 0.4         # top cell wires and via pads
 RISER_PITCH = 0.8
 PIN_PITCH = 1.4          # pin squares are 1 um wide
 UNIT_PITCH = 1.4         # rppd columns, 0.44 um between heads
-SERPENTINE_PITCH = 1.2   # implants of neighbouring units merge, poly 0.2 um apart
-SERPENTINE_ROW = 9.4     # room for one Metal1 wire between the pads of two rows
 LANE_PITCH = 0.8
 TRACK_PITCH = 1.0
 
@@ -270,51 +268,10 @@ def draw_ota(layout):
 
 
 # START-UP
-def serpentine(cell, x, y, rows, slots):
-    """Rows of 1u x 7.5u rppd units, bottom up, each row given as (units, leftward).
-
-    Slot 0 and slot slots + 1 hold the dummies. Each row is returned as its entry pad, exit pad,
-    pads by slot and the slots of its string in order.
-    """
-    drawn = []
-    for index, (units, leftward) in enumerate(rows):
-        row_y = y + SERPENTINE_ROW * index
-        pads = {}
-        for slot in range(slots + 2):
-            unit_x = x + SERPENTINE_PITCH * slot
-            unit = pcell(cell, "rppd", unit_x, row_y, w="1u", l="7.5u", b=0)
-            pads[slot] = sorted(shapes_of(unit, "m1", unit_x, row_y), key=lambda b: b.bottom)
-        order = [slots - k for k in range(units)] if leftward else [1 + k for k in range(units)]
-
-        # bars between neighbours, alternating top and bottom
-        for k in range(units - 1):
-            end = 1 if k % 2 == 0 else 0
-            a, b = pads[order[k]][end], pads[order[k + 1]][end]
-            rect(cell, "m1", min(a.left, b.left), a.bottom, max(a.right, b.right), a.top)
-        entry = pads[order[0]][0]
-        exit_pad = pads[order[-1]][1 if (units - 1) % 2 == 0 else 0]
-        drawn.append((entry, exit_pad, pads, order))
-    return drawn
-
-
-def join_rows(cell, drawn):
-    for (_, exit_pad, _, _), (entry, _, _, _) in zip(drawn, drawn[1:]):
-        xc = exit_pad.center().x
-        rect(cell, "m1", xc - WIRE / 2, exit_pad.center().y, xc + WIRE / 2, entry.center().y)
-
-
-def dummy_columns(cell, drawn, slots):
-    columns = []
-    for slot in (0, slots + 1):
-        ys = []
-        for _, _, pads, _ in drawn:
-            for pad in pads[slot]:
-                via(cell, pad.center().x, pad.center().y)
-                ys.append(pad.center().y)
-        xc = drawn[0][2][slot][0].center().x
-        vwire(cell, "m2", xc, min(ys), max(ys))
-        columns.append(xc)
-    return columns
+# The PCell's l is one segment, and each bend adds 1.268 um of length in the kit's model.
+def bent_rppd(cell, x, y, length, bends):
+    variant = pcell(cell, "rppd", x, y, w="1u", l=microns(length), b=bends)
+    return shapes_of(variant, "m1", x, y), variant.dbbox().moved(x, y)
 
 
 def draw_startup(layout):
@@ -324,7 +281,6 @@ def draw_startup(layout):
                     ["t", "s", "u", "low", "w", "d", "x", "sp", "sc"], rt_x + 7.0 + 2.0)
     risers = tracks.risers
     left = tracks.left
-    slots = 19
     array_x = left + 0.6
     width = 43.0
 
@@ -339,28 +295,23 @@ def draw_startup(layout):
     rect(cell, "m2", rt_x + 0.35, 0.35, risers["vdda"], 1.05)
     tracks.tap("t", rt_t.center().x, rt_t.center().y)
 
-    # XRN, 49 units over the substrate between two substrate rails
+    # XRN over the substrate between two substrate rails, s at the left head
     rail_y = 0.2
     pcell(cell, "ptap1", left, rail_y, w=microns(width), l="1u")
     rn_y = 2.9
-    xrn = serpentine(cell, array_x, rn_y, [(19, False), (19, True), (11, False)], slots)
-    join_rows(cell, xrn)
-
-    # spare slots of the last row join the vss end
-    _, exit_pad, pads, order = xrn[-1]
-    last = slots + 1
-    rect(cell, "m1", exit_pad.left, exit_pad.bottom, pads[last][1].right, exit_pad.top)
-    rect(cell, "m1", pads[order[-1] + 1][0].left, pads[last][0].bottom, pads[last][0].right, pads[last][0].top)
-    rail2_y = rn_y + SERPENTINE_ROW * 2 + 8.9
+    (rn_s, rn_vss), rn_box = bent_rppd(cell, array_x, rn_y, 22.595, 15)
+    rect(cell, "m1", rn_vss.left, rail_y + 0.5, rn_vss.right, rn_vss.top)
+    rail2_y = rn_box.top + 0.8
     pcell(cell, "ptap1", left, rail2_y, w=microns(width), l="1u")
-    for xc in dummy_columns(cell, xrn, slots):
-        vwire(cell, "m2", xc, rail_y + 0.5, rail2_y + 0.5)
-        via(cell, xc, rail_y + 0.5)
-        via(cell, xc, rail2_y + 0.5)
-    entry = xrn[0][0]
+
+    # rails joined beside xrn
+    link_x = rn_box.right + 5.0
+    vwire(cell, "m2", link_x, rail_y + 0.5, rail2_y + 0.5)
+    via(cell, link_x, rail_y + 0.5)
+    via(cell, link_x, rail2_y + 0.5)
     s_y = rn_y - 1.0
-    rect(cell, "m1", entry.left, s_y - WIRE / 2, entry.right, entry.top)
-    hwire(cell, "m1", left + 0.3, entry.center().x, s_y)
+    rect(cell, "m1", rn_s.left, s_y - WIRE / 2, rn_s.right, rn_s.top)
+    hwire(cell, "m1", left + 0.3, rn_s.center().x, s_y)
     tracks.tap("s", left + 0.3, s_y)
 
     # NMOS ROW, sources on the rail below, gates from below
@@ -404,37 +355,28 @@ def draw_startup(layout):
     pcell(cell, "ntap1", left, ntap_y, w=microns(width), l="1u")
     tracks.tap("vdda", left + 0.5, ntap_y + 0.5)
 
-    # XRC1, XRC2 AND XRSP in the NWell above, tied on the right
+    # XRSP AND XRC in the NWell above, tied on the right
     rc_y = ntap_y + 2.6
-    strings = serpentine(cell, array_x, rc_y, [(19, True), (19, True), (19, False), (19, True), (19, False)], slots)
-    join_rows(cell, strings[1:])
-    columns = dummy_columns(cell, strings, slots)
-    tie_x = array_x + SERPENTINE_PITCH * (slots + 2) + 1.2
-    array_top = rc_y + SERPENTINE_ROW * 4 + 8.2
+    (sp_head, sp_vdda), sp_box = bent_rppd(cell, array_x, rc_y, 35.895, 3)
+    (rc_vdda, sc_head), rc_box = bent_rppd(cell, sp_box.right + 1.0, rc_y, 38.17, 14)
+    tie_x = rc_box.right + 2.0
+    array_top = sc_head.top + 0.3
     pcell(cell, "ntap1", tie_x, ntap_y + 1.6, w="1u", l=microns(array_top - ntap_y - 1.6))
     rect(cell, "m1", tie_x + 0.08, ntap_y + 0.5, tie_x + 0.92, ntap_y + 2.0)
     rect(cell, "nwell", left - 0.3, min(gate_y.values()) - 0.8, left + width + 0.3, array_top + 1.0)
-    bar_y = strings[0][0].center().y
-    hwire(cell, "m2", risers["vss"], columns[1], bar_y)
-    tracks.riser_taps["vss"].append(bar_y)
-    via(cell, risers["vss"], bar_y)
 
-    # vdda into xrsp and xrc1 from the tie
-    for entry, _, _, _ in strings[:2]:
-        wire_y = entry.bottom - 0.6
-        rect(cell, "m1", entry.left, wire_y - WIRE / 2, entry.right, entry.top)
-        hwire(cell, "m1", entry.center().x, tie_x + 0.5, wire_y)
+    # vdda into both from the tie, sp to the left below
+    wire_y = min(sp_head.bottom, sp_vdda.bottom, rc_vdda.bottom) - 0.6
+    for head in (sp_head, sp_vdda, rc_vdda):
+        rect(cell, "m1", head.left, wire_y - WIRE / 2, head.right, head.top)
+    hwire(cell, "m1", sp_vdda.center().x, tie_x + 0.5, wire_y)
+    hwire(cell, "m1", array_x - 0.6, sp_head.center().x, wire_y)
+    tracks.tap("sp", array_x - 0.6, wire_y)
 
-    # sp leaves xrsp at the left, sc leaves xrc2 over the top
-    sp_pad = strings[0][1]
-    sp_y = sp_pad.top + 0.6
-    rect(cell, "m1", sp_pad.left, sp_pad.bottom, sp_pad.right, sp_y + WIRE / 2)
-    hwire(cell, "m1", array_x - 0.6, sp_pad.center().x, sp_y)
-    tracks.tap("sp", array_x - 0.6, sp_y)
-    sc_pad = strings[-1][1]
-    sc_y = sc_pad.top + 0.6
-    rect(cell, "m1", sc_pad.left, sc_pad.bottom, sc_pad.right, sc_y + WIRE / 2)
-    tracks.tap("sc", sc_pad.center().x, sc_y)
+    # sc over the top
+    sc_y = sc_head.top + 0.6
+    rect(cell, "m1", sc_head.left, sc_head.bottom, sc_head.right, sc_y + WIRE / 2)
+    tracks.tap("sc", sc_head.center().x, sc_y)
 
     # C_D, d on the top plate, vss on the bottom plate
     stack_y = array_top + 3.4

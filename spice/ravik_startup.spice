@@ -5,9 +5,11 @@
 * bipolars' own V_BE onset. M_n needs S near Vth + 0.1 V, which lies above that onset and
 * well below the 1.08 V of normal operation at every corner, so M_s lets go only once both
 * bipolars conduct and the loop has drive of its own.
-xrsp vdda sp vdda ravik_res19
-xmp s vg sp vdda sg13_hv_pmos w=40u l=1u ng=5     ; M_p, same fingers and units as a branch
-xrn s vss vss ravik_res49                         ; holds S at 0 V in the zero-current state
+* No resistor here has to track the ladder, so each is one bent rppd with the resistance of the
+* unit string it stands for, at tt and 27 C. The kit's model adds 1.27 um of length a bend.
+xrsp vdda sp vdda rppd w=1u l=35.895u b=3         ; 19 units, as a branch's degeneration
+xmp s vg sp vdda sg13_hv_pmos w=40u l=1u ng=5     ; M_p, a branch's fingers
+xrn s vss vss rppd w=1u l=22.595u b=15            ; 49 units as R_b, holds S at 0 V with no current
 xmn t s vss vss sg13_hv_nmos w=4u l=1u            ; M_n
 xrt vdda t vdda rppd w=0.5u l=195u b=9             ; 1 Mohm pull-up, T is defined with no core current
 xms vg t vss vss sg13_hv_nmos w=1u l=4u           ; M_s, pulls vg down while T high
@@ -31,9 +33,8 @@ xnw w vg vss vss sg13_hv_nmos w=1u l=1u
 * A quarter copy of the branch current charges C_d, so the delay is C_d Vth,n / I and
 * follows the loop's own speed over process, temperature and vdda. D is emptied at once
 * while the current is low or vg is railed.
-xrc1 vdda sc1 vdda ravik_res38
-xrc2 sc1 sc vdda ravik_res38
-xpc d vg sc vdda sg13_hv_pmos w=10u l=1u ng=5     ; 2u fingers over 76 units, a quarter of a branch
+xrc vdda sc vdda rppd w=1u l=38.17u b=14          ; 76 units, four times a branch's degeneration
+xpc d vg sc vdda sg13_hv_pmos w=10u l=1u ng=5     ; 2u fingers, a quarter of a branch
 xcd d vss cap_cmim w=35u l=35u                    ; C_d, about 0.4 us at tt
 xdl d low vss vss sg13_hv_nmos w=1u l=0.5u
 xdw d w vss vss sg13_hv_nmos w=1u l=0.5u
