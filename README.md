@@ -48,9 +48,9 @@ The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0
 
 The reference core (ravik_refcore with its OTA and start-up) is drawn by layout/ravik_refcore.py, one KLayout script that places the kit's PCells and draws every wire by hand (`make layout`, which writes build/gds/ravik_refcore.gds). The nine npn13G2 form a 3 by 3 array with Q1 in the centre. Every branch resistor is a string of the 1 um by 7.5 um rppd unit of the ladder, interleaved with its partners in one row with a dummy at each end, and the degeneration strings sit with the branch PMOS in one well on vdda. The OTA's input pair is interleaved ABBA.
 
-signoff/refcore.toml (kind analog) checks the drawn core. In its run on a clean clone (CI) the kit's DRC deck finds no error (LU.b included), LVS matches 475 devices and 6 ports, the core takes 52,182 um2 (232 by 225 um), and Magic extracts 1,946 fF of wiring, 112 fF of it on vg and 75 fF on vc. The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
+signoff/refcore.toml (kind analog) checks the drawn core. In its run on a clean clone (CI) the kit's DRC deck finds no error (LU.b included) and the core takes 52,182 um2 (232 by 225 um). Since the start-up's three resistors became bent devices, its run on commit 581cd9a (not CI) ends SIGNOFF PASS with the same area, LVS matches 334 devices and 6 ports (475 in CI), and Magic extracts 1,783 fF of wiring (1,946 fF in CI), 111 fF of it on vg and 75 fF on vc. The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
 
-The benches simulate the extracted core through `make extracted`, which puts back the schematic's selft=0 on the bipolars and drops the rppd bodies that Magic leaves as floating nets (765 fF, almost all of it to the well and substrate that the rppd model already carries). With those nets a 3 us start-up took 254 s of CPU instead of 8 s. The core's layout is in doc/ravik_refcore_layout.png.
+The benches simulate the extracted core through `make extracted`, which puts back the schematic's selft=0 on the bipolars and drops the rppd bodies that Magic leaves as floating nets (660 fF on commit 581cd9a, 765 fF in CI, almost all of it to the well and substrate that the rppd model already carries). With those nets a 3 us start-up took 254 s of CPU instead of 8 s. The core's layout is in doc/ravik_refcore_layout.png.
 
 ## CPU time
 

@@ -27,6 +27,33 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Stability on the extracted core lost its operating point at tt, -40 C, range high.** Newton, gmin and source stepping and the transient operating point all ended in NaN at a Q2 instance, with or without node sets for the OTA and start-up, KLU, a larger gmin, more stepping or a slower transient operating point. A 100 Gohm shunt on every node (rshunt 1e11 in place of 1e12) lets the transient operating point finish, and the margin there (65.33 deg) equals range low's within 0.01 deg. Nine of the 18 runs still reach their point through the transient operating point, and each gives the sign and margin of its neighbours. A 1 Gohm shunt converges by Newton but moves the operating point, so it is not used.
 - **OTA offset cannot be planted in the extracted core.** The start-up cases with 5 mV of OTA offset alter the threshold of the schematic's xinp, which the extracted netlist splits into four fingers under other names, and ngspice stops at the alter. Those cases now run in their own deck (startup_offset), so the startup row's deck stays clean, and rows offset_up_start and offset_down_start stand in signoff/pending.
 
+- **Start-up strings cost CPU without setting a ratio.** Every rppd is an r3_cmc device with internal nodes, and the ramp deck carried 549 of them, 457 in the extracted core. The sense copy of R_b (xrn, 49 units), the degeneration of M_p (xrsp, 19 units) and that of the ready delay's copy (xrc1 and xrc2, 76 units) set only a threshold and a delay, so each is now one bent rppd of 1 um width from the kit's PCell, in place of the serpentine rows and their dummy columns (168 drawn units). The PCell's l is one segment and the model adds 1.268 um a bend, so xrn has 16 segments of 22.595 um, xrsp 4 of 35.895 um and xrc 15 of 38.17 um. In a DC run at tt each is within 0.03% of the string it replaces at 27 C. The heads are a smaller share of a long device, so the bent resistors read 0.26 to 0.28% below the strings at -40 C and 0.36 to 0.37% above them at 125 C. The block keeps its substrate rails, its NWell on vdda with the tie on the right, and its tracks, and a Metal2 strap joins the two substrate rails where the dummy columns did. signoff/refcore.toml ends SIGNOFF PASS on commit 581cd9a, with rb_unit_missing still caught by LVS.
+
+  The benches ran on the extracted core before (commit 64e2fe3) and after (581cd9a), with other runs beside them on the machine:
+
+  | Figure (run) | Unit strings | Bent devices |
+  |---|---|---|
+  | rppd lines in the extracted core's netlist | 457 (30 dummies) | 292 (6 dummies) |
+  | rppd instances in a ramp deck | 549 | 384 |
+  | Devices matched by LVS | 475 | 334 |
+  | Core area | 52,182 um2 | 52,182 um2 |
+  | Wiring from Magic, rppd bodies included | 1,946 fF | 1,783 fF |
+  | Floating rppd bodies dropped by make extracted | 765 fF | 660 fF |
+  | Wiring on vg and on vc | 111.6 and 74.5 fF | 111.4 and 74.5 fF |
+  | lsb_accuracy, worst (lsb, 12 points at tt, ss_cold, ff_hot) | 0.832% | 2.149%, a false state (Benches and simulator), and 0.832% at the other 11 points |
+  | lsb_drift (lsb, tt, 4 points) | 19.46 to 20.47 ppm/C | 19.46 to 20.47 ppm/C |
+  | startup row settle_us, worst (startup, 6 points) | 0.0158 us | 0.0158 us |
+  | step_settle_us, worst (startup, ss_cold, range high) | 1.3860 us | 1.3882 us |
+  | Highest tap of ramp, dip and step (startup) | 1.0575 V | 1.0575 V |
+  | dip_ready_early_us, worst (startup, ff_hot, range high) | 0.1515 us | 0.1507 us |
+  | Final LSB error after ramp, dip and step (startup) | -0.560 to 0.637% | -0.560 to 0.637% |
+  | pm_deg, worst (stability, 18 points) | 57.499 deg | 57.501 deg |
+  | ramp_final_error_pct (startup_mc, tt, 30 samples) | -5.19 to 5.39%, sigma 2.31%, 2 outside 5% | -5.09 to 5.60%, sigma 2.62%, 3 outside 5% |
+  | CPU of one ramp (ramp, tt, range low, vset 0.85 V, both at once) | 513 s | 442 s |
+  | CPU of all the lsb, stability, startup and startup_mc runs above | 2,030 s | 1,828 s |
+
+  The other figures of the startup bench moved by at most 0.0022 us and 0.1 mV, every phase margin by at most 0.18 deg, and the other 11 points of the lsb bench not at all. The ramp printed the same codes and figures. Removing 165 instances renumbers the extracted devices and so reorders the mismatch draws, so the startup_mc samples cannot be compared one by one, and only their spread is shown.
+
 ## Ready and pass devices
 
 - **ready_a high at low vdda during power-up.** C_d sat from X to ground, so X rose with vdda only through the weak pull-up and ready_a followed vdda. C_d now returns to vdda.
@@ -71,6 +98,8 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
 - **The lsb bench on the extracted core fell into ngspice's fallbacks** in 16 of 72 CI runs, which took up to 779 s each and 9,268 s of CPU in all, and at ss_cold, range high, vset 0.95 V the transient fallback ended in a false state (100% error). Runs without the fifteen comparators converged by Newton in 2.5 s and gave 0.73% there. In DC the comparators draw only gate leakage, which moved no figure by more than 1e-4 of itself at tt and ff_hot, and their SR latches have no state of their own, so the bench leaves them out. The 1 Tohm shunt on every node then still sent Newton into the fallbacks in some mismatch samples, and the fallback gave 4.21% in one where Newton gives 0.91%. Without the shunt all twelve corner points converge by Newton (lsb, tt, ss_cold and ff_hot), and 57 of the 60 mismatch samples at tt; three still stop on a singular matrix in an rppd string and fall back. KLU without the shunt failed in five other samples, and a first point with a 1 Gohm shunt ahead of the sweeps left one sample without any figure and sent a corner point into the fallback. A 1 Gohm shunt throughout converges but moves the LSB by about 1%.
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
+
+- **False LSB at ss_cold, range high, vset 0.85 V after the start-up resistors were bent.** The lsb bench's first operating point lost Newton (singular matrix in the mirror's xrps) and ngspice's transient fallback found the normal state, but the sweep from 27 to 125 C that follows it started in a wrong one, at 20.43 mV at 27 C against 20.12 mV in the sweep before. The point read 2.15% and 126 ppm/C (lsb, ss_cold, extracted core, commit 581cd9a) where the unit strings gave 0.61% and 9.4 ppm/C. With the sweeps swapped the wrong state moves to whichever sweep follows the fallback, and the same deck on KLU converges by Newton and gives the unit strings' figures to the last digit (0.61%, 9.38 ppm/C, 20.097 mV at 125 C). The resistors carry no LSB current, so the change only moved Newton's path. Not fixed, because the lsb bench would need the rerun on KLU that the characterisation already does, and lsb_drift is judged at tt, where all four points are unchanged.
 
 ## Encoder testbench
 
