@@ -23,13 +23,14 @@ xrk2b k2s vss vss ravik_res5
 
 * RANGE STEERING
 * The second halves are steered, never switched off, so vg and vc see no step when range
-* changes (DR11). Dummies hold the idle drains near ladder level.
+* changes (DR11). Dummies hold the idle drains near ladder level. Dummies and parks set no
+* ratio, so each is one bent rppd rather than a string of the ladder's unit.
 xwsl h2 rh xs vss sg13_hv_nmos w=10u l=0.5u        ; to the ladder top with range high
 xwsd h2 rhb ds vss sg13_hv_nmos w=10u l=0.5u       ; to the dummy with range low
-xrds ds vss vss ravik_res11                         ; 0.92 V at 41.8 uA
+xrds ds vss vss rppd w=1u l=13.145u b=5             ; 22 kohm, 0.92 V at 41.8 uA
 xwkl k2 rh xk vss sg13_hv_nmos w=10u l=0.5u
 xwkd k2 rhb dk vss sg13_hv_nmos w=10u l=0.5u
-xrdk vdda dk vdda ravik_res11                        ; 2.4 V at vdda 3.3 V
+xrdk vdda dk vdda rppd w=1u l=13.145u b=5           ; 22 kohm, 2.4 V at vdda 3.3 V
 
 * PASS DEVICES
 * Off until ready_a, so the ladder carries no current during start-up (DR10), and with vdda
@@ -40,9 +41,9 @@ xrdk vdda dk vdda ravik_res11                        ; 2.4 V at vdda 3.3 V
 xpt xs rp top vss sg13_hv_nmos w=20u l=0.5u
 xpb bot rp xk vss sg13_hv_nmos w=20u l=0.5u
 xps xs rpl ps vss sg13_hv_nmos w=20u l=0.5u        ; parks the source halves
-xrps ps vss vss ravik_res5                          ; 0.42 V at 41.8 uA, below the ladder top in both ranges
+xrps ps vss vss rppd w=1u l=8.695u b=3               ; 10 kohm, 0.42 V at 41.8 uA, below the ladder top in both ranges
 xpk pk rpl xk vss sg13_hv_nmos w=20u l=0.5u        ; parks the sink halves
-xrpk vdda pk vdda ravik_res38                        ; pulls pk under the ladder bottom
+xrpk vdda pk vdda rppd w=1u l=28.365u b=9           ; 76 kohm, pulls pk under the ladder bottom
 
 * PASS GATE DRIVE
 xprb rpb ready_a vdda vdda sg13_hv_pmos w=1u l=0.5u
@@ -67,7 +68,14 @@ xnl1 rhb range vss vss sg13_hv_nmos w=4u l=0.5u    ; wide, vdd at 1.08 V must ov
 xnl2 rh rangeb vss vss sg13_hv_nmos w=4u l=0.5u
 xpl1 rhb rh vdda vdda sg13_hv_pmos w=0.5u l=1u
 xpl2 rh rhb vdda vdda sg13_hv_pmos w=0.5u l=1u
-xnlk rh vdda vss vss sg13_hv_nmos w=0.3u l=10u     ; leaker, reads range as low while vdd is down
+
+* RANGE LOW WHILE VDD IS DOWN
+* vdn is high only while vdd is down, so the leaker draws no current in operation and can be
+* strong enough to turn the latch over, not only to bias its power-up. The pull-up's gate sits
+* on vdd, which keeps its oxide at vdda - vdd.
+xpdn vdn vdd vdda vdda sg13_hv_pmos w=0.3u l=20u   ; weak, well under 1 uA
+xndn vdn vdd vss vss sg13_hv_nmos w=1u l=0.5u      ; wins from vdd = 1.08 V at ss_cold
+xnlk rh vdn vss vss sg13_hv_nmos w=1u l=0.5u       ; leaker, outpulls xpl2
 
 * PREAMP BIAS
 xrsn vdda sn vdda ravik_res19
@@ -76,8 +84,11 @@ xkn nb vc cn vdda sg13_hv_pmos w=40u l=1u ng=5
 xdn nb nb vss vss sg13_lv_nmos w=4u l=2u ng=2     ; bias diode, the preamp tails copy it 1:1
 
 * READY DOWN-SHIFTER
+* hv devices pull yd both ways, so only the weak pull-up draws current in operation. It holds
+* yd high, and ready_d low, while vdda is down.
 xnd yd ready_h vss vss sg13_hv_nmos w=1u l=0.5u
-xpd yd vss vdd vdd sg13_lv_pmos w=0.5u l=0.5u       ; pull-up, the hv NMOS wins by ten
+xnu vdd rpl yd vss sg13_hv_nmos w=1u l=0.5u        ; rpl is ready_h's complement, passes the full vdd
+xpd yd vss vdd vdd sg13_lv_pmos w=0.15u l=10u       ; weak, about 0.6 uA
 xpo ready_d yd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xno ready_d yd vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends ravik_mirror
