@@ -50,6 +50,7 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Latch too slow at ff_hot.** With the larger latch on the 0.5 um tail, a decision at 0.5 mV took 1.2 ns at ff_hot, and in one sample a bisection step close to the threshold had not resolved 3 ns after the edge, which voided the run. The tail went to 0.7 um, and the slowest decision at ff_hot is now 0.87 ns (offset, ff_hot, 30 samples).
 - **Threshold follows the previous input.** The preamp loads and the hold capacitors give om and op a time constant of about 6 ns, so 28.5% of an input step taken just after one decision is still missing at the next (tt, vcm 0.68 V), 33% at ss_cold and 54% at 200 MHz. With the input 20 mV beyond the threshold in the cycle before, the threshold moves by -11.4 mV between a high and a low previous decision at tt and by -13.4 mV at ss_cold (hysteresis bench, row hysteresis). The decision's own part, taken from a second swing of 5 mV, stays within 0.12 mV at every corner, so the latch leaves almost nothing on om and op. On the ramp bench the input rises 0.125 LSB a cycle, and this lag reads each rising transition about 0.075 LSB late. Not yet fixed, because a shorter time constant needs smaller hold capacitors (more kick) or lower loads (more preamp current).
 - **Kick still on t1 at the next decision.** One comparator into the 8 kohm of t1 leaves -1.1 mV (0.112 LSB) there when the next clock edge starts, at ff_hot and vcm 1.10 V (kick deck, row kick_residual_t1). It is the same after a high and a low decision within 5 uV, so it is a fixed shift of the lowest taps and no memory. Not yet fixed.
+- **Third decision changes more than once near the threshold.** The offset bench gives all three cycles the same input, and the decision memory moves each cycle's threshold with the decision before it. In 13 of the 180 samples the third decision therefore changes at least three times within 13 to 180 uV (tt 5 samples, 22 to 82 uV; ss_cold none; ff_hot 8 samples, 13 to 180 uV), with the first or second decision different between the changes. A bisection and any other search can bracket different changes, and the offset is only defined to that width in these samples. Without mismatch the first decision itself flips back and forth between about 95 and 160 uV (tt, vcm 0.825 V), so the third one changes at least seven times there. Not fixed, because it is the threshold memory above seen from a constant input.
 
 ## OTA
 
@@ -71,6 +72,26 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
 - **The lsb bench on the extracted core fell into ngspice's fallbacks** in 16 of 72 CI runs, which took up to 779 s each and 9,268 s of CPU in all, and at ss_cold, range high, vset 0.95 V the transient fallback ended in a false state (100% error). Runs without the fifteen comparators converged by Newton in 2.5 s and gave 0.73% there. In DC the comparators draw only gate leakage, which moved no figure by more than 1e-4 of itself at tt and ff_hot, and their SR latches have no state of their own, so the bench leaves them out. The 1 Tohm shunt on every node then still sent Newton into the fallbacks in some mismatch samples, and the fallback gave 4.21% in one where Newton gives 0.91%. Without the shunt all twelve corner points converge by Newton (lsb, tt, ss_cold and ff_hot), and 57 of the 60 mismatch samples at tt; three still stop on a singular matrix in an rppd string and fall back. KLU without the shunt failed in five other samples, and a first point with a 1 Gohm shunt ahead of the sweeps left one sample without any figure and sent a corner point into the fallback. A 1 Gohm shunt throughout converges but moves the LSB by about 1%.
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
+- **Offset bench at 13 s of CPU a run** (2,277 s for its 180 runs in CI). The bisection took 14 transients of 25 ns over +-20 mV, with the 10 ps print step as the largest step, and two more for the decision time. The search now probes where the threshold is expected instead of halving. Every probe also reads the latch imbalance v(la) - v(lb) of all three cycles at 13 times after the edge, and the next probe goes to the zero interpolated at the latest time at which both bracket ends are still below 0.2 V, a little past it. A coarse pass with a 50 ps largest step starts from probes at 0 and at 5 mV on the side that the first one points to, extrapolates further when the threshold lies beyond, and stops at a 32 uV bracket. A fine pass with 10 ps steps starts again at the coarse estimate and stops at the old 2.44 uV, so the coarse probes never form the final bracket. The decision time is taken with a 20 ps step. A threshold beyond 20 mV still prints 1000 mV. The runs below are the offset bench on the comparator schematic, 30 samples at vcm 0.68 and 1.10 V per corner, two runs at a time, and the CPU is the sum of the runs.
+
+  | Corner | CPU before | CPU after | Transients a run after (coarse + fine + decision) |
+  |---|---|---|---|
+  | tt | 780 s | 336 s | 6.4 + 3.1 + 2 |
+  | ss_cold | 788 s | 320 s | 6.6 + 2.5 + 2 |
+  | ff_hot | 808 s | 381 s | 6.3 + 3.8 + 2 |
+  | all | 2,376 s | 1,036 s | |
+
+  | Point | Sigma before | Sigma after | Mean before | Mean after |
+  |---|---|---|---|---|
+  | tt, 0.68 V | 1.6751 mV | 1.6749 mV | 0.2821 mV | 0.2843 mV |
+  | tt, 1.10 V | 1.6856 mV | 1.6871 mV | 0.3289 mV | 0.3312 mV |
+  | ss_cold, 0.68 V | 1.4197 mV | 1.4197 mV | 0.2231 mV | 0.2229 mV |
+  | ss_cold, 1.10 V | 1.4352 mV | 1.4352 mV | 0.2444 mV | 0.2445 mV |
+  | ff_hot, 0.68 V | 2.3113 mV | 2.3331 mV | 0.4272 mV | 0.4331 mV |
+  | ff_hot, 1.10 V | 2.3794 mV | 2.3628 mV | 0.5272 mV | 0.5369 mV |
+
+  In 167 samples the offset stays within 2.44 uV of the bisection and decision_ns within 0.8% (ff_hot, vcm 0.68 V, sample 9, from the 20 ps step). The other 13 bracket another change of the third decision (Comparator), which we checked with runs 1.22 uV either side of both values. Their decision_ns moves by up to 4.6%, because it is timed from the other threshold.
+- **Offset cuts that were not taken.** A 50 ps largest step in the bisection alone cut the CPU to 857 s, but it moved the offset by up to 71 uV at tt and 168 uV at ff_hot (partly onto other changes of the decision) and decision_ns by up to 5.6% at ff_hot, because the step then follows the error control and changes from one input to the next. With 20 and 30 ps one ff_hot sample still moved by 159 and 164 uV. An interpolating search with every probe at 10 ps took 8.4 transients a run instead of 14 (tt), which the coarse pass now brings down further. Interpolating the earliest cycle whose decision differs from the first probe on, rather than below 50 uV, took 12 probes on eight hard samples against 9. Coarse brackets of 16 and 64 uV changed the CPU by less than 5% (24 samples).
 
 ## Encoder testbench
 
@@ -92,3 +113,4 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Fifteen offset runs took most of the characterisation.** Each bisection of the offset bench takes about 13 s, so the fifteen taps cost 3.3 of 3.9 CPU minutes at tt. Without mismatch the comparators differ only in common mode, and the fifteen taps in range low gave 0.106 to 0.170 mV (tt), which is within 0.007 LSB. The bench now measures the first, middle and last tap and interpolates between them.
 - **Every transition of the transistor ramp one step later than the model's.** The first agreement runs gave 0.125 LSB at every transition in both ranges (tt), because the preamp's output lags its input. On the ramp's slope of 0.125 LSB a period the comparator reads about 0.7 mV (0.07 LSB) low in range low, which with the 0.1 to 0.2 mV of systematic offset is past half a ramp step. The offset bench with vfb moving at the ramp's slope gives a lag of 5.3 ns in range low and 5.6 ns in range high (tt), and the model now decides on vfb as it was that long before the edge. On the same two transistor ramps the model then agrees at every transition.
 - **The agreement bench lost one corner to a false operating point.** In CI the characterisation's LSB sweep at ss_cold, range low, vset 0.9 V lost Newton at its first point, and ngspice's fallbacks ended in a state that the quadratic fit missed by 5.27%, so the bench gave no figure there. The same deck converges by Newton on KLU. The characterisation now runs the sweep again on KLU whenever the first run needed a fallback (characterise, ss_cold).
+- **Characterisation with the new offset search.** The offset decks as characterise writes them (static at 0.75, 0.825, 0.895, 0.965 and 1.05 V, moving at 0.895 and 0.9 V with the slopes of both ranges, at tt, ss_cold and ff_hot without mismatch) took 105 s of CPU against 279 s with the bisection. The moving decks and 9 of the 15 static ones agree within 2.1 uV. The other six moved by 9 to 65 uV (0.0065 LSB at most), because the third decision changes several times within that span (Comparator). At tt, range low the input delay then reads 5.65 ns instead of 5.29 ns, because the static offset at the middle tap moved by 44 uV. What the model applies on the ramp, that offset plus the delay times the slope, is the moving deck's offset, and that moved by 0.7 uV. The agreement bench was not run again with the new search.
