@@ -1,9 +1,7 @@
 Ravik reference loop stability: Tian's double injection at vg with every load in place
 
 .include ../spice/ravik_refcore.spice
-.include ../spice/ravik_mirror.spice
-.include ../spice/ravik_ladder.spice
-.include ../spice/ravik_comparator.spice
+.include ../spice/ravik_frontend.spice
 
 .param vdda=3.3 range=0 vset=0.9
 
@@ -22,7 +20,6 @@ rfb vfbin vfb 200
 * the operating point is the closed loop's.
 vprobe vg vgo dc 0 ac 1
 iprobe 0 vg dc 0 ac 0
-xwvg vg 0 cparasitic c=50f
 
 * OPERATING POINT
 * Starts near the normal state: the values are those of the converged operating point at 27 C,
@@ -30,36 +27,23 @@ xwvg vg 0 cparasitic c=50f
 * reach their point through ngspice's transient fallback, and at tt, -40 C, range high that
 * fallback ends in NaN unless every node has a 100 Gohm shunt; 1 Gohm moves the operating point.
 .nodeset v(vg)={vdda-1.35} v(vc)=1.0 v(xcore.a)=0.70 v(xcore.b)=0.70 v(xcore.e2)=0.65
-.nodeset v(xcore.ap)=1.15 v(xcore.bp)=1.15 v(nb)=0.42 v(ready_a)={vdda} v(ready_d)={vdd}
+.nodeset v(xcore.ap)=1.15 v(xcore.bp)=1.15 v(xfront.nb)=0.42 v(ready_a)={vdda} v(ready_d)={vdd}
 .nodeset v(xcore.xstart.d)={vdda} v(xcore.xstart.s)=1.04 v(xcore.xstart.t)=0.014
-.nodeset v(xmirror.rp)={vdda} v(xmirror.rh)={range*(vdda-0.2)} v(top)={0.976+0.076*range}
-.nodeset v(bot)={0.815-0.085*range} v(xmirror.rhb)={(1-range)*vdda} v(xmirror.rangeb)={(1-range)*vdd}
-.nodeset v(xmirror.ready_h)={vdda} v(xmirror.rpl)=0 v(xmirror.yd)=0
+.nodeset v(xfront.xmirror.rp)={vdda} v(xfront.xmirror.rh)={range*(vdda-0.2)} v(xfront.top)={0.976+0.076*range}
+.nodeset v(xfront.bot)={0.815-0.085*range} v(xfront.xmirror.rhb)={(1-range)*vdda} v(xfront.xmirror.rangeb)={(1-range)*vdd}
+.nodeset v(xfront.xmirror.ready_h)={vdda} v(xfront.xmirror.rpl)=0 v(xfront.xmirror.yd)=0
 .nodeset v(xcore.xota.first)={vdda-0.79} v(xcore.xota.mirror)={vdda-0.78} v(xcore.xota.tail)=0.42
 .nodeset v(xcore.xstart.w)=0.02 v(xcore.xstart.low)=0 v(xcore.xstart.x)=0
 .option itl1=500 rshunt=1e11
 
 * CONVERTER CORE
+* The clock is held low, so the comparators only load the ladder, vfb and nb. Of the top level's
+* wire loads only vg's is in (wires=0). The others move the margin by under 0.01 deg, but with
+* them the default solver lost the operating point at ff_hot, -40 C, range high, and KLU lost it
+* under the planted nulling-resistor fault at tt, -40 C, range low.
 xcore vg vgo vc ready_a vdda 0 ravik_refcore
-xmirror vg vc ready_a range top bot nb ready_d vdda vdd 0 ravik_mirror
-xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_ladder
-
-* COMPARATOR LOADS
-xc1 vfb t1 clk nb q1 vdd 0 ravik_comparator
-xc2 vfb t2 clk nb q2 vdd 0 ravik_comparator
-xc3 vfb t3 clk nb q3 vdd 0 ravik_comparator
-xc4 vfb t4 clk nb q4 vdd 0 ravik_comparator
-xc5 vfb t5 clk nb q5 vdd 0 ravik_comparator
-xc6 vfb t6 clk nb q6 vdd 0 ravik_comparator
-xc7 vfb t7 clk nb q7 vdd 0 ravik_comparator
-xc8 vfb t8 clk nb q8 vdd 0 ravik_comparator
-xc9 vfb t9 clk nb q9 vdd 0 ravik_comparator
-xc10 vfb t10 clk nb q10 vdd 0 ravik_comparator
-xc11 vfb t11 clk nb q11 vdd 0 ravik_comparator
-xc12 vfb t12 clk nb q12 vdd 0 ravik_comparator
-xc13 vfb t13 clk nb q13 vdd 0 ravik_comparator
-xc14 vfb t14 clk nb q14 vdd 0 ravik_comparator
-xc15 vfb t15 clk nb q15 vdd 0 ravik_comparator
+xfront vfb vset range clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vg vc ready_a ready_d
++ vdda vdd 0 ravik_frontend wires=0
 
 .control
 * VOLTAGE INJECTION

@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 SPICE = ROOT / "spice"
+LEVELS = ("ravik.spice", "ravik_frontend.spice")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -36,23 +37,34 @@ class Corner:
         return [line for line in self.header_lines() if line.lower().startswith(".param")]
 
 
+def level_lines(name):
+    """One of the levels above the cells, without its includes and after the levels it includes."""
+    ahead = []
+    own = []
+    for line in (SPICE / name).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = Path(words[1].strip("'\"")).name
+            if target in LEVELS:
+                ahead += level_lines(target)
+            continue
+        own.append(line)
+    return ahead + own
+
+
 def deck_body(path):
     """A bench's lines below its title, with the project's cells left to signoff's netlist.
 
-    The top level of spice/ravik.spice is not a cell, so it is inlined without its includes.
+    The levels above the cells are inlined, since signoff's netlist holds the cells alone.
     """
     lines = Path(path).read_text().splitlines()[1:]
     body = []
     for line in lines:
         words = line.split()
         if words and words[0].lower() == ".include":
-            target = words[1].strip("'\"")
-            if Path(target).name == "ravik.spice":
-                body += [
-                    text
-                    for text in (SPICE / "ravik.spice").read_text().splitlines()
-                    if not text.lower().startswith(".include")
-                ]
+            target = Path(words[1].strip("'\"")).name
+            if target in LEVELS:
+                body += level_lines(target)
             continue
         body.append(line.replace("$ROOT", str(ROOT)))
     while body and body[-1].strip().lower() in ("", ".end"):

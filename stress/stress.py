@@ -83,7 +83,7 @@ def read_subcircuits(lines, subcircuits, top):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            current = (words[2:], [])
+            current = ([word for word in words[2:] if "=" not in word], [])
             subcircuits[words[1].lower()] = current
         elif keyword == ".ends":
             current = None
@@ -149,7 +149,7 @@ def startup_deck(run_sp, devices, classes):
 
 
 def ramp_deck(run_sp, cells, ravik_text, clkbuf_text, ramp_text):
-    """The ramp bench on the startup run's header and cells, with the converter and clock buffer added."""
+    """The ramp bench on the startup run's header and cells, with the converter's levels and clock buffer added."""
     lines = run_sp.read_text().splitlines()
     split = next(index for index, line in enumerate(lines) if line.startswith(".include cells.spice"))
     header = lines[:split + 1]
@@ -202,13 +202,18 @@ def read_raw(path):
 
 
 # EXTREMES
+def short(path):
+    """A device or node path as it reads inside the converter."""
+    return path.removeprefix("xravik.").removeprefix("xfront.")
+
+
 def extremes(devices, columns, case, results, over):
     time = columns["time"]
     zero = array.array("d", bytes(8 * len(time)))
     for kind, path, pins in devices:
         if kind not in results:
             continue
-        path = path.removeprefix("xravik.")
+        path = short(path)
         for name, plus, minus, judge in QUANTITIES[kind]:
             high = columns.get(pins[plus], zero if pins[plus] == "0" else None)
             low = columns.get(pins[minus], zero if pins[minus] == "0" else None)
@@ -224,7 +229,7 @@ def extremes(devices, columns, case, results, over):
             best = results[kind].get(name)
             size = abs if judge is abs else float
             if best is None or size(value) > size(best[0]):
-                nodes = f"{pins[plus].removeprefix('xravik.')}, {pins[minus].removeprefix('xravik.')}"
+                nodes = f"{short(pins[plus])}, {short(pins[minus])}"
                 results[kind][name] = (value, path, nodes, case, time[difference.index(value)])
             figure = FIGURES[kind][name][0]
             if figure is not None and size(value) > figure:
@@ -340,7 +345,7 @@ def main():
         text, ramp_devices = ramp_deck(
             folders[0] / "run.sp",
             (folders[0] / "cells.spice").read_text(),
-            (ROOT / "spice/ravik.spice").read_text(),
+            (ROOT / "spice/ravik_frontend.spice").read_text() + (ROOT / "spice/ravik.spice").read_text(),
             (ROOT / "spice/ravik_clkbuf.spice").read_text(),
             (ROOT / "benches/ramp.sp").read_text(),
         )

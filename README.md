@@ -75,7 +75,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block; ravik_units.spice and ravik_ladder.spice are written by the scripts beside them |
+| spice/ | one hand-written subcircuit a block; ravik_frontend.spice, the converter without its clock buffer, which ravik.spice and the start-up and stability benches instantiate; ravik_units.spice and ravik_ladder.spice are written by the scripts beside them |
 | rtl/ | the encoder and its d_cosim wrapper |
 | tb/ | the encoder testbench, its reset test, the testbench behind the model, and run_encoder.sh |
 | model/ | the real-number model, characterise.py, agreement.py and the linearity record's testbench |
