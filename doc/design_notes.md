@@ -73,6 +73,7 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
 - **Node sets into the core lost one level down.** The start-up and stability benches and the converter now take the mirror, ladder, comparators and wire loads from one front-end level (ravik_frontend). With the reference core inside that level, every stability run on the extracted core stopped on a .nodeset syntax error. signoff renames a path into the core's start-up and OTA (xcore.xstart.d to xcore.xstart_d) only where it begins at an instance of the extracted cell at the deck's top level, so xfront.xcore.xstart.d stayed as written and named no node. The core therefore stays at the top of each deck, one line beside the front end. Before and after the change every printed figure of startup (tt, ss_cold and ff_hot, both ranges), startup_mc (tt and ss_cold, 30 samples each) and startup_offset (schematic, three corners) is equal to the last digit, and the start-up waveforms are equal bit for bit. The converter's own benches were spot-checked at tt: one ramp (range low, vset 0.85 V, 100 MS/s) gives every transition and flag as before and 1.339344 mW against 1.339348 mW, and vdda_off moved its vset current from 0.02731 to 0.02726 uA.
 - **Stability lost its operating point with every wire load in.** The stability bench had carried only the 50 fF on vg. With the front end's other wire loads in place as well, the default solver left Newton at ff_hot, -40 C, range high and ended in a state with a loop gain of -48 dB at 10 Hz, so that run gave no figure. With every load at 0 fF it failed in the same way, so the loads change the solver's path rather than the circuit. On KLU all 18 clean runs converged, but under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, and a run that stops on an ngspice error voids the row instead of failing it. Where Newton converged the loads moved the margin by under 0.01 deg. The front end therefore takes a parameter (wires=0) that keeps the load on vg alone, and the stability bench uses it on the default solver. All 18 clean runs then meet the row and all 18 runs of the fault give a figure (37.3 to 50.4 deg). Against the bench before the change, every point that reached its operating point without the transient fallback gives the same figures within 0.0001 deg, 1e-5 dB and 2 Hz. Six of the eight points that went through the fallback in either run moved, by up to 0.15 deg of margin and 0.043 dB of DC gain (ss_cold at -40 C and 27 C, tt at -40 C), because the order of the netlist changes where the fallback lands. The worst margin stays 57.50 deg (ff_hot, 125 C, range low).
+- **KLU measured in the start-up and stability benches, and left out.** Each deck ran at the same points on KLU and on the default solver with the front end in place (extracted core, startup_offset on the schematic). The CPU times below are summed over a bench's runs, and because the machine was shared, repeated runs of one deck on the default solver spread by up to 17%. startup (tt, ss_cold and ff_hot, both ranges) took 432 s on KLU against 374 to 427 s, needed gmin stepping at ss_cold where the default solver converges by Newton, and moved no figure by more than 0.0007 us or 37 uV. In startup_mc (tt and ss_cold, 30 samples each) KLU found no operating point at vdda 0 V in 8 of the 30 tt samples, where gmin and source stepping and the transient fallback all failed, so those runs gave no figure. The other 52 samples agree within 0.0013 points of LSB error, and the 30 at ss_cold took 604 s against 636 to 687 s. startup_offset (schematic, both ranges at three corners) took 197 s against 180 to 192 s with every figure within 0.002 us. stability took 595 s on KLU against 920 to 923 s, and all 18 runs converged, with margins within 0.002 deg and a DC gain 0.02 to 0.03 dB higher where both solvers converged by Newton. At tt, 125 C, range high, however, KLU went through source stepping and the transient fallback where the default solver needs gmin stepping alone, and under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, which would void the row rather than catch the fault. Every deck therefore stays on the default solver. KLU saves CPU clearly only in stability (about 35%), against the 24% it saved on a ramp-length transient.
 
 ## Encoder testbench
 
