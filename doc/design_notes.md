@@ -121,6 +121,9 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Offset cuts that were not taken.** A 50 ps largest step in the bisection alone cut the CPU to 857 s, but it moved the offset by up to 71 uV at tt and 168 uV at ff_hot (partly onto other changes of the decision) and decision_ns by up to 5.6% at ff_hot, because the step then follows the error control and changes from one input to the next. With 20 and 30 ps one ff_hot sample still moved by 159 and 164 uV. An interpolating search with every probe at 10 ps took 8.4 transients a run instead of 14 (tt), which the coarse pass now brings down further. Interpolating the earliest cycle whose decision differs from the first probe on, rather than below 50 uV, took 12 probes on eight hard samples against 9. Coarse brackets of 16 and 64 uV changed the CPU by less than 5% (24 samples).
 
 - **False LSB at ss_cold, range high, vset 0.85 V after the start-up resistors were bent.** The lsb bench's first operating point lost Newton (singular matrix in the mirror's xrps) and ngspice's transient fallback found the normal state, but the sweep from 27 to 125 C that follows it started in a wrong one, at 20.43 mV at 27 C against 20.12 mV in the sweep before. The point read 2.15% and 126 ppm/C (lsb, ss_cold, extracted core, commit 581cd9a) where the unit strings gave 0.61% and 9.4 ppm/C. With the sweeps swapped the wrong state moves to whichever sweep follows the fallback, and the same deck on KLU converges by Newton and gives the unit strings' figures to the last digit (0.61%, 9.38 ppm/C, 20.097 mV at 125 C). The resistors carry no LSB current, so the change only moved Newton's path. Not fixed, because the lsb bench would need the rerun on KLU that the characterisation already does, and lsb_drift is judged at tt, where all four points are unchanged.
+- **Node sets into the core lost one level down.** The start-up and stability benches and the converter now take the mirror, ladder, comparators and wire loads from one front-end level (ravik_frontend). With the reference core inside that level, every stability run on the extracted core stopped on a .nodeset syntax error. signoff renames a path into the core's start-up and OTA (xcore.xstart.d to xcore.xstart_d) only where it begins at an instance of the extracted cell at the deck's top level, so xfront.xcore.xstart.d stayed as written and named no node. The core therefore stays at the top of each deck, one line beside the front end. Before and after the change every printed figure of startup (tt, ss_cold and ff_hot, both ranges), startup_mc (tt and ss_cold, 30 samples each) and startup_offset (schematic, three corners) is equal to the last digit, and the start-up waveforms are equal bit for bit. The converter's own benches were spot-checked at tt: one ramp (range low, vset 0.85 V, 100 MS/s) gives every transition and flag as before and 1.339344 mW against 1.339348 mW, and vdda_off moved its vset current from 0.02731 to 0.02726 uA.
+- **Stability lost its operating point with every wire load in.** The stability bench had carried only the 50 fF on vg. With the front end's other wire loads in place as well, the default solver left Newton at ff_hot, -40 C, range high and ended in a state with a loop gain of -48 dB at 10 Hz, so that run gave no figure. With every load at 0 fF it failed in the same way, so the loads change the solver's path rather than the circuit. On KLU all 18 clean runs converged, but under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, and a run that stops on an ngspice error voids the row instead of failing it. Where Newton converged the loads moved the margin by under 0.01 deg. The front end therefore takes a parameter (wires=0) that keeps the load on vg alone, and the stability bench uses it on the default solver. All 18 clean runs then meet the row and all 18 runs of the fault give a figure (37.3 to 50.4 deg). Against the bench before the change, every point that reached its operating point without the transient fallback gives the same figures within 0.0001 deg, 1e-5 dB and 2 Hz. Six of the eight points that went through the fallback in either run moved, by up to 0.15 deg of margin and 0.043 dB of DC gain (ss_cold at -40 C and 27 C, tt at -40 C), because the order of the netlist changes where the fallback lands. The worst margin stays 57.50 deg (ff_hot, 125 C, range low).
+- **KLU measured in the start-up and stability benches, and left out.** Each deck ran at the same points on KLU and on the default solver with the front end in place (extracted core, startup_offset on the schematic). The CPU times below are summed over a bench's runs, and because the machine was shared, repeated runs of one deck on the default solver spread by up to 17%. startup (tt, ss_cold and ff_hot, both ranges) took 432 s on KLU against 374 to 427 s, needed gmin stepping at ss_cold where the default solver converges by Newton, and moved no figure by more than 0.0007 us or 37 uV. In startup_mc (tt and ss_cold, 30 samples each) KLU found no operating point at vdda 0 V in 8 of the 30 tt samples, where gmin and source stepping and the transient fallback all failed, so those runs gave no figure. The other 52 samples agree within 0.0013 points of LSB error, and the 30 at ss_cold took 604 s against 636 to 687 s. startup_offset (schematic, both ranges at three corners) took 197 s against 180 to 192 s with every figure within 0.002 us. stability took 595 s on KLU against 920 to 923 s, and all 18 runs converged, with margins within 0.002 deg and a DC gain 0.02 to 0.03 dB higher where both solvers converged by Newton. At tt, 125 C, range high, however, KLU went through source stepping and the transient fallback where the default solver needs gmin stepping alone, and under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, which would void the row rather than catch the fault. Every deck therefore stays on the default solver. KLU saves CPU clearly only in stability (about 35%), against the 24% it saved on a ramp-length transient.
 
 ## Encoder testbench
 
