@@ -24,19 +24,31 @@ xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_
 * no state of their own in DC, sent Newton into gmin stepping and false states.
 
 * OPERATING POINT
-* The sweep starts from the core's normal state at 27 C. Without the node set and the higher
-* iteration limits, Newton fails in some mismatch samples, and the gmin, source and transient
-* fallbacks of ngspice can land in a wrong state (0.91% read as 4.2% in one sample). A 1 Tohm
-* shunt on every node made Newton fail in about a quarter of the samples of the extracted core,
-* so there is none.
-.nodeset v(vg)={vdda-1.35} v(vc)=1.0 v(xcore.a)=0.70 v(xcore.b)=0.70 v(xcore.e2)=0.65
-.nodeset v(xcore.ap)=1.15 v(xcore.bp)=1.15 v(nb)=0.42 v(ready_a)={vdda} v(ready_d)={vdd}
-.nodeset v(xcore.xstart.d)={vdda} v(xcore.xstart.s)=1.04 v(xcore.xstart.t)=0.014
-.nodeset v(xmirror.rp)={vdda} v(xmirror.rh)={range*(vdda-0.2)} v(top)={0.976+0.076*range}
-.nodeset v(bot)={0.815-0.085*range} v(xmirror.rhb)={(1-range)*vdda} v(xmirror.rangeb)={(1-range)*vdd}
-.nodeset v(xmirror.ready_h)={vdda} v(xmirror.rpl)=0 v(xmirror.yd)=0
+* The sweep starts from the converter's normal state at 27 C, given on every named node of the
+* core, the mirror and the start-up. With part of the nodes left out, Newton failed at some points
+* and the gmin, source and transient fallbacks of ngspice led the sweeps into a false state. A
+* 1 Tohm shunt on every node made Newton fail more often, and 1 Gohm moves the LSB by about 1%.
+.nodeset v(vg)={vdda-1.35} v(vc)=1.0 v(nb)=0.42 v(ready_a)={vdda} v(ready_d)={vdd}
+.nodeset v(xcore.a)=0.70 v(xcore.b)=0.70 v(xcore.e2)=0.65 v(xcore.ap)=1.15 v(xcore.bp)=1.15
+.nodeset v(xcore.sa)={vdda-0.4} v(xcore.sb)={vdda-0.4} v(xcore.sv)={vdda-0.4} v(xcore.so)={vdda-0.4}
+.nodeset v(xcore.ca)={vdda-0.82} v(xcore.cb)={vdda-0.82} v(xcore.cv)={vdda-0.82}
+.nodeset v(xcore.nv)=0.2 v(xcore.ib)=0.68
 .nodeset v(xcore.xota.first)={vdda-0.79} v(xcore.xota.mirror)={vdda-0.78} v(xcore.xota.tail)=0.42
-.nodeset v(xcore.xstart.w)=0.02 v(xcore.xstart.low)=0 v(xcore.xstart.x)=0
+.nodeset v(xcore.xota.zero)={vdda-1.35}
+.nodeset v(xcore.xstart.sp)={vdda-0.4} v(xcore.xstart.s)=1.04 v(xcore.xstart.t)=0.014
+.nodeset v(xcore.xstart.u)={vdda} v(xcore.xstart.low)=0 v(xcore.xstart.w)=0.02
+.nodeset v(xcore.xstart.sc)={vdda} v(xcore.xstart.d)={vdda} v(xcore.xstart.x)=0
+.nodeset v(xcore.xstart.rn1)={vdda} v(xcore.xstart.rn2)={vdda}
+.nodeset v(xmirror.s1)={vdda-0.4} v(xmirror.s2)={vdda-0.4} v(xmirror.sn)={vdda-0.4}
+.nodeset v(xmirror.c1)={vdda-0.82} v(xmirror.c2)={vdda-0.82} v(xmirror.cn)={vdda-0.82}
+.nodeset v(xmirror.k1)=0.2 v(xmirror.k2s)=0.2
+.nodeset v(top)={vset+0.076*(1+range)} v(bot)={vset-0.085*(1+range)}
+.nodeset v(xmirror.xs)={vset+0.082+0.076*range} v(xmirror.xk)={vset-0.091-0.085*range}
+.nodeset v(xmirror.h2)={0.9*(1-range)+(vset+0.168)*range} v(xmirror.ds)={0.89*(1-range)}
+.nodeset v(xmirror.k2)={(vdda-1.21)*(1-range)+(vset-0.18)*range} v(xmirror.dk)={vdda-0.9*(1-range)}
+.nodeset v(xmirror.rh)={range*vdda} v(xmirror.rhb)={(1-range)*vdda} v(xmirror.rangeb)={(1-range)*vdd}
+.nodeset v(xmirror.vdn)=0 v(xmirror.rpb)=0 v(xmirror.rp)={vdda} v(xmirror.rpl)=0
+.nodeset v(xmirror.ready_h)={vdda} v(xmirror.yd)=0 v(xmirror.ps)=0 v(xmirror.pk)={vdda}
 .option itl1=500 itl2=1000
 
 * The preamp-bias copy in the mirror has a branch's fingers and units, and stays a schematic

@@ -138,7 +138,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - None in the design yet. Three cuts were tried (design notes): four and six copies of each branch, and Q1:Q2 as 4:32 with resistor units of four times the area. The best gave 4.03% and -4.45% in range low, but moved a start with OTA offset out of 5% and gave the core a unit of another shape than the ladder's.
      - lsb bench, rows lsb_mismatch_high and lsb_mismatch_low, 30 samples at tt, both ranges
-     - Open: 7.84% (range low) and -7.58% (range high) at three sigma on the extracted core, whose mismatch is drawn finger by finger (lsb, 30 samples, tt, CI); 6.63% and -6.69% on the schematic. 57 of the 60 samples reach their first point by Newton; three still stop on a singular matrix in an rppd string and go through ngspice's fallbacks. The same spread puts 3 of 60 start-up samples just outside 5% (startup_mismatch, 5.39%). Listed in signoff/pending.
+     - Open: 7.84% (range low) and -7.58% (range high) at three sigma on the extracted core, whose mismatch is drawn finger by finger (lsb, 30 samples, tt, CI); 6.63% and -6.69% on the schematic. In CI three of the 60 samples went through ngspice's fallbacks; with the node set completed all 60 reach their first point by Newton (lsb, tt, not CI). The same spread puts 3 of 60 start-up samples just outside 5% (startup_mismatch, 5.39%). Listed in signoff/pending.
    * - R10
      - The comparator's preamp settles with a time constant of about 6 ns (33 kohm loads, 150 fF hold capacitors), so a step of vfb in the cycle before moves the threshold.
      - moderate
@@ -168,4 +168,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The comparators, which draw only gate leakage in DC and whose latches have no DC state of their own, are left out of the DC sweep, and so is the 1 Tohm shunt on every node.
      - lsb bench (rows lsb_accuracy, lsb_drift, lsb_mismatch_high and lsb_mismatch_low)
-     - Every one of the 12 corner points converges by Newton, and the bench took 525 s of CPU for its 72 runs in CI where it took 9,268 s before (lsb, CI). The comparators moved no figure by more than 1e-4 of itself at tt and ff_hot. 3 of the 60 mismatch samples at tt still fall back (R9).
+     - Every one of the 12 corner points converges by Newton, and the bench took 525 s of CPU for its 72 runs in CI where it took 9,268 s before (lsb, CI). The comparators moved no figure by more than 1e-4 of itself at tt and ff_hot. 3 of the 60 mismatch samples at tt still fell back (R9). The node set now covers every named node, and all 12 corner points and all 60 samples converge by Newton in 71 s of CPU (lsb, tt with 30 samples, ss_cold and ff_hot, not CI).

@@ -99,7 +99,8 @@ Each design failure met while building the first cut, with its cause and the fix
 - **The lsb bench on the extracted core fell into ngspice's fallbacks** in 16 of 72 CI runs, which took up to 779 s each and 9,268 s of CPU in all, and at ss_cold, range high, vset 0.95 V the transient fallback ended in a false state (100% error). Runs without the fifteen comparators converged by Newton in 2.5 s and gave 0.73% there. In DC the comparators draw only gate leakage, which moved no figure by more than 1e-4 of itself at tt and ff_hot, and their SR latches have no state of their own, so the bench leaves them out. The 1 Tohm shunt on every node then still sent Newton into the fallbacks in some mismatch samples, and the fallback gave 4.21% in one where Newton gives 0.91%. Without the shunt all twelve corner points converge by Newton (lsb, tt, ss_cold and ff_hot), and 57 of the 60 mismatch samples at tt; three still stop on a singular matrix in an rppd string and fall back. KLU without the shunt failed in five other samples, and a first point with a 1 Gohm shunt ahead of the sweeps left one sample without any figure and sent a corner point into the fallback. A 1 Gohm shunt throughout converges but moves the LSB by about 1%.
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
 
-- **False LSB at ss_cold, range high, vset 0.85 V after the start-up resistors were bent.** The lsb bench's first operating point lost Newton (singular matrix in the mirror's xrps) and ngspice's transient fallback found the normal state, but the sweep from 27 to 125 C that follows it started in a wrong one, at 20.43 mV at 27 C against 20.12 mV in the sweep before. The point read 2.15% and 126 ppm/C (lsb, ss_cold, extracted core, commit 581cd9a) where the unit strings gave 0.61% and 9.4 ppm/C. With the sweeps swapped the wrong state moves to whichever sweep follows the fallback, and the same deck on KLU converges by Newton and gives the unit strings' figures to the last digit (0.61%, 9.38 ppm/C, 20.097 mV at 125 C). The resistors carry no LSB current, so the change only moved Newton's path. Not fixed, because the lsb bench would need the rerun on KLU that the characterisation already does, and lsb_drift is judged at tt, where all four points are unchanged.
+- **False LSB at ss_cold, range high, vset 0.85 V after the start-up resistors were bent.** The lsb bench's first operating point lost Newton (singular matrix in the mirror's xrps) and ngspice's transient fallback found the normal state, but the sweep from 27 to 125 C that follows it started in a wrong one, at 20.43 mV at 27 C against 20.12 mV in the sweep before. The point read 2.15% and 126 ppm/C (lsb, ss_cold, extracted core, commit 581cd9a) where the unit strings gave 0.61% and 9.4 ppm/C. With the sweeps swapped the wrong state moves to whichever sweep follows the fallback, and the same deck on KLU converges by Newton and gives the unit strings' figures to the last digit (0.61%, 9.38 ppm/C, 20.097 mV at 125 C). The resistors carry no LSB current, so the change only moved Newton's path. The node set of the next bullet removes it.
+- **The lsb bench's false point moved when the mirror's parks and dummies became bent devices.** On commit f65b8ef, ss_cold, range low, vset 0.95 V lost Newton at its first point and read 2.40% and 128.4 ppm/C, where the normal state gives 0.83% and 8.41 ppm/C, while range high, vset 0.85 V converged again. Two of the 60 mismatch samples at tt also took the fallbacks and read 7.42% and 491 ppm/C (range low, sample 9) and 4.22% and 147 ppm/C (range high, sample 25) instead of 0.45% and 10.5 ppm/C and 3.89% and 49.1 ppm/C, which took lsb_mismatch_high from 8.79% to 9.80%. Every time, the first sweep's fallback found the normal state at 27 C, and the second sweep then converged by Newton into a false one (10.240 mV at 27 C against 10.083 mV). A reset between the sweeps avoids that, but the transient operating point is itself a little off (0.845% against 0.832%), so only Newton gives the right figures. The node set now covers all 61 named nodes of the core, the mirror and the start-up, where it held 28, and top, bot and the mirror's drains follow vset. All 12 corner points and all 60 samples then reach their first point by Newton, the three false points take the figures above, and no other figure moves by more than 1.2e-6 points of error or 2e-4 ppm/C (lsb, tt with 30 samples, ss_cold and ff_hot, extracted core). The 12 corner points took 15 s of CPU instead of 134 s, and the run with samples at tt 56 s instead of 300 s. The schematic core (ss_cold) and the characterisation's copy of the sweep (ss_cold, both ranges) also converge by Newton. KLU with the old node set converged at the three failing points too, at 4.2 s a point against 0.9 s. The deck has no second attempt, because `option klu` and a reset in the control section do not change the solver.
 
 ## Encoder testbench
 
