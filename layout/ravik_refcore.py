@@ -334,7 +334,7 @@ def draw_startup(layout):
 
     # PMOS ROW, gates from below, vdda to the tie rail above
     row_y = max(drain_y.values()) + 7.0
-    gate_y = {net: row_y - 1.2 - 0.8 * k for k, net in enumerate(["vg", "t", "u", "vss", "low", "w", "x"])}
+    gate_y = {net: row_y - 1.2 - 0.8 * k for k, net in enumerate(["vg", "t", "u", "d", "low", "w", "x"])}
     side_y = {net: row_y + 8.8 + 0.8 * k
               for k, net in enumerate(["sp", "s", "sc", "d", "u", "low", "w", "x", "rn1", "rn2", "ready_a"])}
     ntap_y = max(side_y.values()) + 1.0
@@ -342,7 +342,7 @@ def draw_startup(layout):
     pmos_row = []
     for w, l, ng, nets, gate in [(40.0, 1.0, 5, ["sp", "s"] * 3, "vg"), (10.0, 1.0, 5, ["sc", "d"] * 3, "vg"),
                                  (1.0, 0.5, 1, ["vdda", "u"], "t"), (1.0, 0.5, 1, ["vdda", "low"], "u"),
-                                 (1.0, 2.0, 1, ["vdda", "w"], "vg"), (0.5, 8.0, 1, ["vdda", "x"], "vss"),
+                                 (1.0, 2.0, 1, ["vdda", "w"], "vg"), (0.5, 8.0, 1, ["vdda", "x"], "d"),
                                  (2.0, 0.5, 1, ["vdda", "rn1"], "low"), (2.0, 0.5, 1, ["rn1", "rn2"], "w"),
                                  (2.0, 0.5, 1, ["rn2", "ready_a"], "x")]:
         strips, gates = mos(cell, "pmosHV", x, row_y, w, l, ng)

@@ -33,13 +33,16 @@ xnw w vg vss vss sg13_hv_nmos w=1u l=1u
 * A quarter copy of the branch current charges C_d, so the delay is C_d Vth,n / I and
 * follows the loop's own speed over process, temperature and vdda. D is emptied at once
 * while the current is low or vg is railed.
+* X's weak pull-up takes its gate from D, so X is a skewed inverter of D. The pull-up is
+* almost fully on while D rises to xnx's threshold, so the delay keeps its trip point, and off
+* once C_d is charged, so it draws no current in operation.
 xrc vdda sc vdda rppd w=1u l=38.17u b=14          ; 76 units, four times a branch's degeneration
 xpc d vg sc vdda sg13_hv_pmos w=10u l=1u ng=5     ; 2u fingers, a quarter of a branch
 xcd d vss cap_cmim w=35u l=35u                    ; C_d, about 0.4 us at tt
 xdl d low vss vss sg13_hv_nmos w=1u l=0.5u
 xdw d w vss vss sg13_hv_nmos w=1u l=0.5u
 xnx x d vss vss sg13_hv_nmos w=2u l=0.5u          ; trips near Vth,n
-xpx x vss vdda vdda sg13_hv_pmos w=0.5u l=8u      ; weak pull-up, about 2 uA
+xpx x d vdda vdda sg13_hv_pmos w=0.5u l=8u        ; weak pull-up, about 6 uA while D is empty
 
 * READY
 * ready_a = NOR(X, LOW, W), so only its rising edge waits for C_d.

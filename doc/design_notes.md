@@ -65,6 +65,24 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Core parked at half current by the OTA offset (offset_up_start, and samples 5 and 8 at tt with 5 mV added).** Near half current the bipolars barely conduct and both branches are equal resistors, so A' - B' is a few millivolts and the OTA offset sets a second operating point there. The OTA balances any current that M_s draws from vg with a tiny input change, so a stronger M_s only moves the margin. A current of about 0.15 uA into A until ready_a now holds A' some 10 mV above B' at that point, and the core starts with 5 mV of offset either way (-3.5% and +4.5%, startup, ss_cold). It lifts the branch current by about 1% until ready_a.
 - **ready_d rose while the LSB was still 5% off after the new delay.** At ss_cold the core now rails vg low during the ramp until vdda allows the operating point, and the loop climbs out over about 0.5 us. W now trips near 1.0 V of vg instead of 0.7 V, so the delay starts when vg is near its operating point, and ready_h waits a further 0.15 us after the parks let go.
 - **Timestep too small at Q1 on the dip at ff_hot** with the start current split over two 60 um PMOS in series. One 0.5u/120u device converges.
+- **X's pull-up drew 5.8 uA from vdda in operation.** xpx (0.5u/8u) had its gate on vss and held X up against xnx whenever C_d was charged, so it drew 5.80 uA at tt, 5.28 uA at ss_cold and 5.76 uA at ff_hot in operation, with 3.6 V across its oxide at ff_hot. X only has to be high while D is empty. xpx now takes its gate from D, so X is a skewed inverter of D, and the pull-up is off with 0 V across its oxide once C_d is charged. While D rises to xnx's threshold the pull-up loses only part of its drive, so X falls at 0.770 V of D instead of 0.801 V (ss_cold, range high, ramp), and ready_d rises 6 to 20 ns earlier. The LSB enters 5% earlier by about as much, because the pass devices close earlier, so the shortest time from the LSB entering 5% to ready_d stays 6.2 ns. Two other cuts were measured. A longer device on vss (0.3u/48u) still drew 0.62 uA at tt and does not fit the PMOS row. A gate on ready_a makes X and ready_a a latch, which moved ready_d by only 2.4 to 5.5 ns but sent the stability bench's transient operating point at tt, range low, -40 C into NaN with either layout's wiring, where the gate on D converges. The drawn change is the gate's track in the start-up's PMOS row, and signoff/refcore.toml ends SIGNOFF PASS with the same area and phase margins (57.18, 63.76 and 69.77 deg). Every startup row keeps its verdict, the lsb bench gives the same figures at all 12 corner points, and startup_mc moves no sample by more than 0.0012 points (tt, 30 samples). The runs below are on the extracted core, before on commit f65b8ef and after on this change, with the currents from an operating point at the corner's temperature, range low, vset 0.85 V.
+
+  | Figure (run) | Gate on vss | Gate on D |
+  |---|---|---|
+  | xpx current at tt, ss_cold, ff_hot | 5.80, 5.28, 5.76 uA | under 1 fA, under 1 fA, 1.2 pA |
+  | vdda current at tt, range low and high | 202.2, 161.4 uA | 196.4, 155.6 uA |
+  | settle_us (startup, ss_cold, range low and high) | 0.0159, 0.0151 us | 0.0124, 0.0114 us |
+  | ready_d rises on the ramp (startup, tt, range low and high) | 8.3684, 8.3654 us | 8.3536, 8.3507 us |
+  | ready_d rises on the ramp (startup, ss_cold) | 9.8426, 9.8394 us | 9.8240, 9.8208 us |
+  | ready_d rises on the ramp (startup, ff_hot) | 7.1429, 7.1407 us | 7.1323, 7.1298 us |
+  | ready_d rises after the step (startup, tt, ss_cold, ff_hot, range low) | 1.1194, 1.3487, 0.9779 us | 1.1086, 1.3335, 0.9720 us |
+  | ramp_ready_early_us and step_ready_early_us (startup, every point) | 0 us | 0 us |
+  | dip_ready_early_us (startup, tt, range low and high) | 0.1115, 0.1222 us | 0.1128, 0.1224 us |
+  | dip_ready_early_us (startup, ss_cold) | 0.0748, 0.0760 us | 0.0749, 0.0765 us |
+  | dip_ready_early_us (startup, ff_hot) | 0.1376, 0.1524 us | 0.1364, 0.1529 us |
+
+  dip_settle_us falls by 18 to 20 ns and step_settle_us by 6 to 16 ns, the tap peaks move by at most 0.1 mV and the final errors by at most 0.00004 points.
+- **The stability bench lost a point after the start-up was redrawn.** At ff_hot, range low, -40 C Newton now fails at the first operating point, and gmin stepping ends in the zero-current state, where the unbiased OTA holds vg at 3.07 V against M_s, so the bench finds no unity-gain frequency. The bench's own node set leaves out most of the named nodes, and with the lsb bench's node set in its place that point converges by Newton at 58.90 deg, as it did before the change. The other 17 points move by at most 0.08 deg (stability, tt, ss_cold and ff_hot, extracted core), and 14 of the 18 reached their operating point through gmin stepping or the transient operating point before the change as well. Such points hang on small changes. At tt, range low, -40 C the unchanged circuit with the new layout's wiring ends its transient operating point in NaN while the changed one converges, and there the lsb bench's node set does not help, because the comparators' latches are left unset. The row stands in signoff/pending until the bench's operating point is made robust.
 
 ## Comparator
 
