@@ -65,6 +65,24 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Core parked at half current by the OTA offset (offset_up_start, and samples 5 and 8 at tt with 5 mV added).** Near half current the bipolars barely conduct and both branches are equal resistors, so A' - B' is a few millivolts and the OTA offset sets a second operating point there. The OTA balances any current that M_s draws from vg with a tiny input change, so a stronger M_s only moves the margin. A current of about 0.15 uA into A until ready_a now holds A' some 10 mV above B' at that point, and the core starts with 5 mV of offset either way (-3.5% and +4.5%, startup, ss_cold). It lifts the branch current by about 1% until ready_a.
 - **ready_d rose while the LSB was still 5% off after the new delay.** At ss_cold the core now rails vg low during the ramp until vdda allows the operating point, and the loop climbs out over about 0.5 us. W now trips near 1.0 V of vg instead of 0.7 V, so the delay starts when vg is near its operating point, and ready_h waits a further 0.15 us after the parks let go.
 - **Timestep too small at Q1 on the dip at ff_hot** with the start current split over two 60 um PMOS in series. One 0.5u/120u device converges.
+- **X's pull-up drew 5.8 uA from vdda in operation.** xpx (0.5u/8u) had its gate on vss and held X up against xnx whenever C_d was charged, so it drew 5.80 uA at tt, 5.28 uA at ss_cold and 5.76 uA at ff_hot in operation, with 3.6 V across its oxide at ff_hot. X only has to be high while D is empty. xpx now takes its gate from D, so X is a skewed inverter of D, and the pull-up is off with 0 V across its oxide once C_d is charged. While D rises to xnx's threshold the pull-up loses only part of its drive, so X falls at 0.770 V of D instead of 0.801 V (ss_cold, range high, ramp), and ready_d rises 6 to 20 ns earlier. The LSB enters 5% earlier by about as much, because the pass devices close earlier, so the shortest time from the LSB entering 5% to ready_d stays 6.2 ns. Two other cuts were measured. A longer device on vss (0.3u/48u) still drew 0.62 uA at tt and does not fit the PMOS row. A gate on ready_a makes X and ready_a a latch, which moved ready_d by only 2.4 to 5.5 ns but sent the stability bench's transient operating point at tt, range low, -40 C into NaN with either layout's wiring, where the gate on D converges. The drawn change is the gate's track in the start-up's PMOS row, and signoff/refcore.toml ends SIGNOFF PASS with the same area and phase margins (57.18, 63.76 and 69.77 deg). Every startup row keeps its verdict, the lsb bench gives the same figures at all 12 corner points, and startup_mc moves no sample by more than 0.0012 points (tt, 30 samples). The runs below are on the extracted core, before on commit f65b8ef and after on this change, with the currents from an operating point at the corner's temperature, range low, vset 0.85 V.
+
+  | Figure (run) | Gate on vss | Gate on D |
+  |---|---|---|
+  | xpx current at tt, ss_cold, ff_hot | 5.80, 5.28, 5.76 uA | under 1 fA, under 1 fA, 1.2 pA |
+  | vdda current at tt, range low and high | 202.2, 161.4 uA | 196.4, 155.6 uA |
+  | settle_us (startup, ss_cold, range low and high) | 0.0159, 0.0151 us | 0.0124, 0.0114 us |
+  | ready_d rises on the ramp (startup, tt, range low and high) | 8.3684, 8.3654 us | 8.3536, 8.3507 us |
+  | ready_d rises on the ramp (startup, ss_cold) | 9.8426, 9.8394 us | 9.8240, 9.8208 us |
+  | ready_d rises on the ramp (startup, ff_hot) | 7.1429, 7.1407 us | 7.1323, 7.1298 us |
+  | ready_d rises after the step (startup, tt, ss_cold, ff_hot, range low) | 1.1194, 1.3487, 0.9779 us | 1.1086, 1.3335, 0.9720 us |
+  | ramp_ready_early_us and step_ready_early_us (startup, every point) | 0 us | 0 us |
+  | dip_ready_early_us (startup, tt, range low and high) | 0.1115, 0.1222 us | 0.1128, 0.1224 us |
+  | dip_ready_early_us (startup, ss_cold) | 0.0748, 0.0760 us | 0.0749, 0.0765 us |
+  | dip_ready_early_us (startup, ff_hot) | 0.1376, 0.1524 us | 0.1364, 0.1529 us |
+
+  dip_settle_us falls by 18 to 20 ns and step_settle_us by 6 to 16 ns, the tap peaks move by at most 0.1 mV and the final errors by at most 0.00004 points.
+- **The stability bench lost a point after the start-up was redrawn.** At ff_hot, range low, -40 C Newton now fails at the first operating point, and gmin stepping ends in the zero-current state, where the unbiased OTA holds vg at 3.07 V against M_s, so the bench finds no unity-gain frequency. The bench's own node set leaves out most of the named nodes, and with the lsb bench's node set in its place that point converges by Newton at 58.90 deg, as it did before the change. The other 17 points move by at most 0.08 deg (stability, tt, ss_cold and ff_hot, extracted core), and 14 of the 18 reached their operating point through gmin stepping or the transient operating point before the change as well. Such points hang on small changes. At tt, range low, -40 C the unchanged circuit with the new layout's wiring ends its transient operating point in NaN while the changed one converges, and there the lsb bench's node set does not help, because the comparators' latches are left unset. The row stands in signoff/pending until the bench's operating point is made robust.
 
 ## Comparator
 
@@ -124,6 +142,8 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Node sets into the core lost one level down.** The start-up and stability benches and the converter now take the mirror, ladder, comparators and wire loads from one front-end level (ravik_frontend). With the reference core inside that level, every stability run on the extracted core stopped on a .nodeset syntax error. signoff renames a path into the core's start-up and OTA (xcore.xstart.d to xcore.xstart_d) only where it begins at an instance of the extracted cell at the deck's top level, so xfront.xcore.xstart.d stayed as written and named no node. The core therefore stays at the top of each deck, one line beside the front end. Before and after the change every printed figure of startup (tt, ss_cold and ff_hot, both ranges), startup_mc (tt and ss_cold, 30 samples each) and startup_offset (schematic, three corners) is equal to the last digit, and the start-up waveforms are equal bit for bit. The converter's own benches were spot-checked at tt: one ramp (range low, vset 0.85 V, 100 MS/s) gives every transition and flag as before and 1.339344 mW against 1.339348 mW, and vdda_off moved its vset current from 0.02731 to 0.02726 uA.
 - **Stability lost its operating point with every wire load in.** The stability bench had carried only the 50 fF on vg. With the front end's other wire loads in place as well, the default solver left Newton at ff_hot, -40 C, range high and ended in a state with a loop gain of -48 dB at 10 Hz, so that run gave no figure. With every load at 0 fF it failed in the same way, so the loads change the solver's path rather than the circuit. On KLU all 18 clean runs converged, but under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, and a run that stops on an ngspice error voids the row instead of failing it. Where Newton converged the loads moved the margin by under 0.01 deg. The front end therefore takes a parameter (wires=0) that keeps the load on vg alone, and the stability bench uses it on the default solver. All 18 clean runs then meet the row and all 18 runs of the fault give a figure (37.3 to 50.4 deg). Against the bench before the change, every point that reached its operating point without the transient fallback gives the same figures within 0.0001 deg, 1e-5 dB and 2 Hz. Six of the eight points that went through the fallback in either run moved, by up to 0.15 deg of margin and 0.043 dB of DC gain (ss_cold at -40 C and 27 C, tt at -40 C), because the order of the netlist changes where the fallback lands. The worst margin stays 57.50 deg (ff_hot, 125 C, range low).
 - **KLU measured in the start-up and stability benches, and left out.** Each deck ran at the same points on KLU and on the default solver with the front end in place (extracted core, startup_offset on the schematic). The CPU times below are summed over a bench's runs, and because the machine was shared, repeated runs of one deck on the default solver spread by up to 17%. startup (tt, ss_cold and ff_hot, both ranges) took 432 s on KLU against 374 to 427 s, needed gmin stepping at ss_cold where the default solver converges by Newton, and moved no figure by more than 0.0007 us or 37 uV. In startup_mc (tt and ss_cold, 30 samples each) KLU found no operating point at vdda 0 V in 8 of the 30 tt samples, where gmin and source stepping and the transient fallback all failed, so those runs gave no figure. The other 52 samples agree within 0.0013 points of LSB error, and the 30 at ss_cold took 604 s against 636 to 687 s. startup_offset (schematic, both ranges at three corners) took 197 s against 180 to 192 s with every figure within 0.002 us. stability took 595 s on KLU against 920 to 923 s, and all 18 runs converged, with margins within 0.002 deg and a DC gain 0.02 to 0.03 dB higher where both solvers converged by Newton. At tt, 125 C, range high, however, KLU went through source stepping and the transient fallback where the default solver needs gmin stepping alone, and under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, which would void the row rather than catch the fault. Every deck therefore stays on the default solver. KLU saves CPU clearly only in stability (about 35%), against the 24% it saved on a ramp-length transient.
+- **False LSB at ss_cold, range high, vset 0.85 V after the start-up resistors were bent.** The lsb bench's first operating point lost Newton (singular matrix in the mirror's xrps) and ngspice's transient fallback found the normal state, but the sweep from 27 to 125 C that follows it started in a wrong one, at 20.43 mV at 27 C against 20.12 mV in the sweep before. The point read 2.15% and 126 ppm/C (lsb, ss_cold, extracted core, commit 581cd9a) where the unit strings gave 0.61% and 9.4 ppm/C. With the sweeps swapped the wrong state moves to whichever sweep follows the fallback, and the same deck on KLU converges by Newton and gives the unit strings' figures to the last digit (0.61%, 9.38 ppm/C, 20.097 mV at 125 C). The resistors carry no LSB current, so the change only moved Newton's path. The node set of the next bullet removes it.
+- **The lsb bench's false point moved when the mirror's parks and dummies became bent devices.** On commit f65b8ef, ss_cold, range low, vset 0.95 V lost Newton at its first point and read 2.40% and 128.4 ppm/C, where the normal state gives 0.83% and 8.41 ppm/C, while range high, vset 0.85 V converged again. Two of the 60 mismatch samples at tt also took the fallbacks and read 7.42% and 491 ppm/C (range low, sample 9) and 4.22% and 147 ppm/C (range high, sample 25) instead of 0.45% and 10.5 ppm/C and 3.89% and 49.1 ppm/C, which took lsb_mismatch_high from 8.79% to 9.80%. Every time, the first sweep's fallback found the normal state at 27 C, and the second sweep then converged by Newton into a false one (10.240 mV at 27 C against 10.083 mV). A reset between the sweeps avoids that, but the transient operating point is itself a little off (0.845% against 0.832%), so only Newton gives the right figures. The node set now covers all 61 named nodes of the core, the mirror and the start-up, where it held 28, and top, bot and the mirror's drains follow vset. All 12 corner points and all 60 samples then reach their first point by Newton, the three false points take the figures above, and no other figure moves by more than 1.2e-6 points of error or 2e-4 ppm/C (lsb, tt with 30 samples, ss_cold and ff_hot, extracted core). The 12 corner points took 15 s of CPU instead of 134 s, and the run with samples at tt 56 s instead of 300 s. The schematic core (ss_cold) and the characterisation's copy of the sweep (ss_cold, both ranges) also converge by Newton. KLU with the old node set converged at the three failing points too, at 4.2 s a point against 0.9 s. The deck has no second attempt, because `option klu` and a reset in the control section do not change the solver.
 
 ## Encoder testbench
 
