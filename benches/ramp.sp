@@ -4,8 +4,8 @@ Ravik ramp: whole converter on a slow vfb ramp through both flags, encoder in d_
 
 .param vdda=3.3 range=0 vset=0.9 fclk=1e8
 .param lsb={0.01*(1+range)} period={1/fclk}
-.param power_up=5u                              ; supplies up and the reference settled, clock held low
-.param lead=24                                  ; cycles of reset and ready count
+.param power_up=3u                              ; supplies up and the reference settled, clock held low
+.param lead=20                                  ; reset, two synchroniser stages and 16 cycles of ready count, one spare
 .param ramp_start={power_up+lead*period}
 .param ramp_end={ramp_start+128*period}
 .csparam period={period}
@@ -16,7 +16,11 @@ Ravik ramp: whole converter on a slow vfb ramp through both flags, encoder in d_
 * TRANSIENT TOLERANCES
 * The rppd model's internal branch currents stall the step at breakpoints unless the current
 * and voltage tolerances are eased to 100 pA and 10 uV, far below what is measured here.
+* The ramp judges codes, so it runs on KLU with a reltol of 5e-4 in place of the 1e-4 that the
+* start-up and DC benches need, which halves its CPU time. At 1e-3 some runs stopped with a time
+* step too small at the start of a clock edge (design notes).
 .option abstol=1e-10 vntol=1e-5
+.option klu reltol=5e-4
 
 * SUPPLIES
 * The run starts from power-up, since the whole converter has no reliable DC operating

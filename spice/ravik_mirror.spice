@@ -57,8 +57,8 @@ xnrp rp rpb vss vss sg13_hv_nmos w=1u l=0.5u
 xpr1 rpl rp vdda vdda sg13_hv_pmos w=4u l=0.5u     ; strong PMOS puts the threshold high
 xnr1 rpl rp vss vss sg13_hv_nmos w=0.5u l=12u
 xcr1 rpl vss cap_cmim w=8u l=8u                   ; with xnr1, about 0.1 us for the ladder to settle
-xpr2 ready_h rpl vdda vdda sg13_hv_pmos w=0.5u l=20u  ; weak, with xcr2 a further 0.15 us after the parks let go
-xcr2 ready_h vss cap_cmim w=8u l=8u
+xpr2 ready_h rpl vdda vdda sg13_hv_pmos w=0.5u l=20u  ; weak, sets with xcr2 the delay after the parks let go
+xcr2 ready_h vss cap_cmim w=9.3u l=9.3u           ; ready_h reaches xnd's threshold of about 0.8 V some 0.15 us after the parks let go
 xnr2 ready_h rpl vss vss sg13_hv_nmos w=1u l=0.5u
 
 * RANGE LEVEL SHIFTER

@@ -150,8 +150,8 @@ class Compare(unittest.TestCase):
         values = agreement.ramp_parameters()
         self.assertEqual(values["vset"], 0.9)
         self.assertEqual(values["fclk"], 1e8)
-        self.assertAlmostEqual(values["power_up"], 5e-6)
-        self.assertEqual(values["lead"], 24)
+        self.assertAlmostEqual(values["power_up"], 3e-6)
+        self.assertEqual(values["lead"], 20)
 
     def test_spice_number(self):
         self.assertAlmostEqual(agreement.spice_number("5u"), 5e-6)

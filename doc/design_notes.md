@@ -82,7 +82,12 @@ Each design failure met while building the first cut, with its cause and the fix
   | dip_ready_early_us (startup, ff_hot) | 0.1376, 0.1524 us | 0.1364, 0.1529 us |
 
   dip_settle_us falls by 18 to 20 ns and step_settle_us by 6 to 16 ns, the tap peaks move by at most 0.1 mV and the final errors by at most 0.00004 points.
-- **The stability bench lost a point after the start-up was redrawn.** At ff_hot, range low, -40 C Newton now fails at the first operating point, and gmin stepping ends in the zero-current state, where the unbiased OTA holds vg at 3.07 V against M_s, so the bench finds no unity-gain frequency. The bench's own node set leaves out most of the named nodes, and with the lsb bench's node set in its place that point converges by Newton at 58.90 deg, as it did before the change. The other 17 points move by at most 0.08 deg (stability, tt, ss_cold and ff_hot, extracted core), and 14 of the 18 reached their operating point through gmin stepping or the transient operating point before the change as well. Such points hang on small changes. At tt, range low, -40 C the unchanged circuit with the new layout's wiring ends its transient operating point in NaN while the changed one converges, and there the lsb bench's node set does not help, because the comparators' latches are left unset. The row stands in signoff/pending until the bench's operating point is made robust.
+- **The ready down-shifter drew 30.5 uA from vdd in operation.** Its lv pull-up (xpd, 0.5u/0.5u, gate on vss) held yd up against xnd whenever ready_h was high, that is, all the time the converter runs. yd is now pulled up through an hv NMOS from vdd whose gate is rpl, ready_h's complement in the vdda domain, and pulled down by xnd as before. A weak lv pull-up (0.15u/10u) stays only to hold ready_d low while vdda is down. In operation vdd now supplies 0.58 uA at tt, 0.45 uA at ss_cold and 0.65 uA at ff_hot outside the comparators and clock buffer (operating points of core, mirror and ladder, schematic). ready_d falls 4.1, 4.3 and 4.2 ns after ready_a at tt, ss_cold and ff_hot, where it fell 4.3, 4.6 and 4.4 ns after (mirror alone with ready_a stepped, schematic, with xcr2 as in the next entry), so the open race of R6 does not grow.
+- **ready_d rose earlier without the ratioed pull-up.** yd now crosses vdd/2 near xnd's threshold, at about 0.8 V of ready_h instead of 1.07 V, so ready_d rose 14 to 47 ns earlier (startup, every corner, commit f65b8ef). xcr2 went from 8 to 9.3 um a side, 35% more capacitance on ready_h's slow ramp. The time from the LSB's last entry into 5% to the rise of ready_d, on the ramp and after the step, is now 14.9 to 93.8 ns (startup, tt, ss_cold and ff_hot, both ranges, extracted core), where it was 20.3 to 128.5 ns before the mirror and X pull-up changes (commit cf18487); the least is after the step at tt in range high. ramp_ready_early and step_ready_early stay 0 at every corner.
+- **The range leaker drew 10.3 uA from vdda in range high, and range stayed high with vdd down.** xnlk (0.3u/10u, gate on vdda) pulled rh down against xpl2 all the time the range was high, which held rh at 3.08 V instead of 3.3 V at tt. Being the weaker device, it only biased the latch as both supplies came up: with range high and vdd then falling to 0 V, rh stayed at 3.08 V (2.79 V at ss_cold, 3.37 V at ff_hot), so the 20 mV range stayed selected while vdd was down. The leaker's gate now comes from vdn, which an hv NMOS with its gate on vdd holds low whenever vdd is up, against a weak hv PMOS (0.3u/20u, 0.49 uA at tt) whose gate sits on vdd, so that its oxide sees vdda - vdd. The leaker (1u/0.5u) now outpulls xpl2, and rh falls to 0 V while vdd is down and returns to vdda with it at tt, ss_cold and ff_hot (mirror alone with vdd cycled, schematic). In operation the leaker draws nothing, and vdda supplies 9.8 uA less in range high at tt.
+- **Parks and dummies cost CPU without setting a ratio.** xrps (5 units), xrpk (38), xrds and xrdk (11 each) are now one bent rppd each, within 0.04% of the unit strings at tt, 27 C (l of 8.695, 28.365 and 13.145 um a segment with 3, 9 and 5 bends). Together with the start-up's bent devices the ramp deck holds 392 rppd instances instead of 549. A 16-sample copy of the CI ramp deck at tt, range low, vset 0.85 V (5 us of power-up and 43 clocked cycles) took 181 s of CPU instead of 220 s with every code equal, on the default solver.
+- **The stability bench lost a point after the start-up was redrawn.** At ff_hot, range low, -40 C Newton now fails at the first operating point, and gmin stepping ends in the zero-current state, where the unbiased OTA holds vg at 3.07 V against M_s, so the bench finds no unity-gain frequency. The bench's own node set leaves out most of the named nodes, and with the lsb bench's node set in its place that point converges by Newton at 58.90 deg, as it did before the change. The other 17 points move by at most 0.08 deg (stability, tt, ss_cold and ff_hot, extracted core), and 14 of the 18 reached their operating point through gmin stepping or the transient operating point before the change as well. Such points hang on small changes. At tt, range low, -40 C the unchanged circuit with the new layout's wiring ends its transient operating point in NaN while the changed one converges, and there the lsb bench's node set does not help, because the comparators' latches are left unset. The stability bench now carries the node set of the next entry.
+- **Stability's operating point rested on ngspice's fallbacks.** With every change of netlist in this round (bent resistors, the front-end level, the mirror and the X pull-up) other points of the 18 lost Newton, and gmin and source stepping and the transient fallback either ended in singular matrices in the rppd strings (a unit of a degeneration string in the well on vdda), in the zero-current state, or in a false state with a margin of 422 deg (ss_cold, range high, 125 C). The fallbacks also took the planted nulling-resistor fault's runs apart, so that one of its 18 points gave no figure, which catches nothing. Two things were missing from the node set. The comparators' nodes: with the clock low each latch sits in reset, but its SR latch is bistable and its tail and preamp outputs float, and without them Newton failed at tt, -40 C, range low even from an exact core node set, while the same deck without the comparators converged at once. And the temperature: the node set held the 27 C values, up to 0.1 V off at -40 and 125 C on the bipolar nodes, and the cascode sources were set 0.3 to 0.6 V above their real place. The bench now sets the comparators' nodes and takes the core's values as a line in temperature and, through vdd, in process, read from converged points; the control block sets tk from the corner's temperature and rebuilds the circuit. Newton then converges at 14 of 18 points, the other 4 (at 125 C, tt and ss_cold) land through the fallbacks at the margins that Newton gives there in other runs, and the fault gives a figure at all 18 points (37.3 to 52.9 deg). The worst margin stays 57.50 deg (ff_hot, 125 C, range low), and the largest is now 70.49 deg where a fallback had given 70.9 and 422 deg (stability, every corner, extracted core). KLU stays in the bench (640 s against 920 s on the default solver in its own measurement); on the default solver with the old node set two clean points gave no figure.
 
 ## Comparator
 
@@ -114,6 +119,9 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Timestep too small at vset in one start-up sample** (startup_mc, ss_cold sample 13 at 9.42 us, and tt sample 3 at 6.0 us before that). With ngdebug set, ngspice reports every node of the Newton solution as NaN, so a device evaluation failed and vset is named only because it is the first node not held by a source. At ss_cold it came on the edge of ready_a, where rpb falls in under 2 ns and the channel charge of xprp and xnrp pulls rp to -0.1 V, which kicks the ladder through the pass devices while it still hangs from vset alone. At tt it came in a quiet 10 ns step with the pass devices off, so no circuit event is common to both. The NaN belongs to one exact sequence of steps: 1 fF on vset, a pause and resume of the run at 9.4 us, or the resized comparators each removed it, and every such run ends at -1.88%. The start-up benches now carry the top level's wire loads, which converge in all 60 runs and move no sample by more than 0.0015 points of LSB error (startup_mc, tt and ss_cold, 30 samples). In the startup bench the loads add at most 0.014 us to a settling time and move no peak tap by more than 0.1 mV, and every row keeps its verdict (tt, ss_cold and ff_hot). The 1 Tohm shunt on every node of startup_mc did not prevent the NaN at ss_cold, and tt sample 3 now converges without it. This does not rule out the NaN at another sample or seed, because its device is not yet known.
 - **A ramp run took 10 to 15 CPU minutes.** Profiling a 16-cycle ramp at tt showed that matrix load, that is device evaluation, took 203 of its 258 s. The d_cosim encoder is an XSPICE device, and ngspice then sets trtol to 1 for the whole circuit, which doubles the steps of every clocked cycle. The ramp decks now set xtrtol back to 7, which took that short ramp from 259 to 173 s of CPU with every code equal. Two further cuts were tried and taken out again. A 10 ns cap on the step (ngspice otherwise caps it at the 1 ns print step, so the 5 us power-up costs 5000 points) and a reltol of 3e-4 took one full run at ss_cold from 661 to 274 s of wall time with other runs beside it, but with the larger comparator the step collapsed near the first clock edges at tt and ff_hot in two CI runs (with and without the looser reltol), while 40-cycle test ramps with xtrtol alone ran through at both points.
 - **Ramp still over its CPU budget of 6 minutes.** Two more cuts were measured on one ramp (range low, vset 0.85 V, fclk 100 MHz) with other runs beside it. A power-up of 3 us in place of 5 us (ready_d rises at 1.75 us and the ladder span is within 0.5% at 1.86 us at ss_cold) saved only 2.5% of CPU (522 to 509 s at ss_cold), because the clock is held low there and the steps are cheap. A reltol of 2e-4 in the ramp deck cut the CPU by 25% at ss_cold (522 to 391 s) and 17% at tt (441 to 365 s) with every code of every cycle equal, but at ff_hot, range high, vset 0.95 V the run stopped with a time step too small at 6.09 us. Neither cut is in.
+- **Ramp on KLU with a looser reltol.** A 16-sample copy of the CI ramp deck at tt, range low, vset 0.85 V (5 us of power-up with the clock held low, then 43 clocked cycles, the ramp compressed into 16 samples) took 220 s of CPU on the default solver. With every code and the power equal it took 181 s on KLU, 146 s on KLU with reltol 2e-4, 124 s with 5e-4, and 142 s on KLU with trap integration (old netlists); on the new netlists with the bent resistors 157 s on KLU, 116 s with 5e-4, 102 s with 1e-3 and 99 s with trap and 5e-4. At reltol 1e-3 a clocked cycle took 79 time points, 27 of them in the nanosecond after the rising edge and 25 after the falling edge, against about 210 at 1e-4. The power-up alone took 45 s (5,000 points at the 1 ns cap).
+- **Time step too small at the start of a clock edge with reltol 1e-3.** The full ramp at 1e-3 with a 2 ns step cap stopped at 3 of 5 points at tt (3.15, 3.65 and 3.92 us), and with the 1 ns cap at ff_hot, range high, vset 0.85 V (3.37 us); both name an npn13G2 of Q2 in the extracted core, and every stop falls on the first point of a rising clock edge. The run is repeatable to the step, and the same deck stopped at 3.45 us ran through, so the failure depends on the exact sequence of steps. At that ff_hot point it stayed with itl4 of 100, rshunt of 1e12, vntol of 1e-4, the default solver and a clock without breakpoints (a tanh of a sine), and moved to 4.44 us with trap; reltol 5e-4, 7e-4 and a chgtol of 1e-15 ran through. The ramp deck takes KLU and reltol 5e-4 with the 1 ns cap. The failure mode stays possible after any change of netlist, so a ramp that stops this way is first rerun at a lower reltol.
+- **Step cap and power-up of the ramp.** A 2 ns cap took the 16-sample copy at reltol 1e-3 from 102 to 71 s with every code equal, but it is part of the failures above; with 5 ns ready fell low from cycle 15 on, and with 10 ns (KLU, 1e-4) the first clocked step did not converge. The ramp instead holds the clock low for 3 us in place of 5 us and reads the first sample after 20 cycles in place of 24: the encoder's reset, two synchroniser stages and 16 cycles of ready count take 19, so one is spare.
 - **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
 - **The lsb bench on the extracted core fell into ngspice's fallbacks** in 16 of 72 CI runs, which took up to 779 s each and 9,268 s of CPU in all, and at ss_cold, range high, vset 0.95 V the transient fallback ended in a false state (100% error). Runs without the fifteen comparators converged by Newton in 2.5 s and gave 0.73% there. In DC the comparators draw only gate leakage, which moved no figure by more than 1e-4 of itself at tt and ff_hot, and their SR latches have no state of their own, so the bench leaves them out. The 1 Tohm shunt on every node then still sent Newton into the fallbacks in some mismatch samples, and the fallback gave 4.21% in one where Newton gives 0.91%. Without the shunt all twelve corner points converge by Newton (lsb, tt, ss_cold and ff_hot), and 57 of the 60 mismatch samples at tt; three still stop on a singular matrix in an rppd string and fall back. KLU without the shunt failed in five other samples, and a first point with a 1 Gohm shunt ahead of the sweeps left one sample without any figure and sent a corner point into the fallback. A 1 Gohm shunt throughout converges but moves the LSB by about 1%.
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
@@ -138,10 +146,9 @@ Each design failure met while building the first cut, with its cause and the fix
   In 167 samples the offset stays within 2.44 uV of the bisection and decision_ns within 0.8% (ff_hot, vcm 0.68 V, sample 9, from the 20 ps step). The other 13 bracket another change of the third decision (Comparator), which we checked with runs 1.22 uV either side of both values. Their decision_ns moves by up to 4.6%, because it is timed from the other threshold.
 - **Offset cuts that were not taken.** A 50 ps largest step in the bisection alone cut the CPU to 857 s, but it moved the offset by up to 71 uV at tt and 168 uV at ff_hot (partly onto other changes of the decision) and decision_ns by up to 5.6% at ff_hot, because the step then follows the error control and changes from one input to the next. With 20 and 30 ps one ff_hot sample still moved by 159 and 164 uV. An interpolating search with every probe at 10 ps took 8.4 transients a run instead of 14 (tt), which the coarse pass now brings down further. Interpolating the earliest cycle whose decision differs from the first probe on, rather than below 50 uV, took 12 probes on eight hard samples against 9. Coarse brackets of 16 and 64 uV changed the CPU by less than 5% (24 samples).
 
-- **False LSB at ss_cold, range high, vset 0.85 V after the start-up resistors were bent.** The lsb bench's first operating point lost Newton (singular matrix in the mirror's xrps) and ngspice's transient fallback found the normal state, but the sweep from 27 to 125 C that follows it started in a wrong one, at 20.43 mV at 27 C against 20.12 mV in the sweep before. The point read 2.15% and 126 ppm/C (lsb, ss_cold, extracted core, commit 581cd9a) where the unit strings gave 0.61% and 9.4 ppm/C. With the sweeps swapped the wrong state moves to whichever sweep follows the fallback, and the same deck on KLU converges by Newton and gives the unit strings' figures to the last digit (0.61%, 9.38 ppm/C, 20.097 mV at 125 C). The resistors carry no LSB current, so the change only moved Newton's path. Not fixed, because the lsb bench would need the rerun on KLU that the characterisation already does, and lsb_drift is judged at tt, where all four points are unchanged.
 - **Node sets into the core lost one level down.** The start-up and stability benches and the converter now take the mirror, ladder, comparators and wire loads from one front-end level (ravik_frontend). With the reference core inside that level, every stability run on the extracted core stopped on a .nodeset syntax error. signoff renames a path into the core's start-up and OTA (xcore.xstart.d to xcore.xstart_d) only where it begins at an instance of the extracted cell at the deck's top level, so xfront.xcore.xstart.d stayed as written and named no node. The core therefore stays at the top of each deck, one line beside the front end. Before and after the change every printed figure of startup (tt, ss_cold and ff_hot, both ranges), startup_mc (tt and ss_cold, 30 samples each) and startup_offset (schematic, three corners) is equal to the last digit, and the start-up waveforms are equal bit for bit. The converter's own benches were spot-checked at tt: one ramp (range low, vset 0.85 V, 100 MS/s) gives every transition and flag as before and 1.339344 mW against 1.339348 mW, and vdda_off moved its vset current from 0.02731 to 0.02726 uA.
 - **Stability lost its operating point with every wire load in.** The stability bench had carried only the 50 fF on vg. With the front end's other wire loads in place as well, the default solver left Newton at ff_hot, -40 C, range high and ended in a state with a loop gain of -48 dB at 10 Hz, so that run gave no figure. With every load at 0 fF it failed in the same way, so the loads change the solver's path rather than the circuit. On KLU all 18 clean runs converged, but under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, and a run that stops on an ngspice error voids the row instead of failing it. Where Newton converged the loads moved the margin by under 0.01 deg. The front end therefore takes a parameter (wires=0) that keeps the load on vg alone, and the stability bench uses it on the default solver. All 18 clean runs then meet the row and all 18 runs of the fault give a figure (37.3 to 50.4 deg). Against the bench before the change, every point that reached its operating point without the transient fallback gives the same figures within 0.0001 deg, 1e-5 dB and 2 Hz. Six of the eight points that went through the fallback in either run moved, by up to 0.15 deg of margin and 0.043 dB of DC gain (ss_cold at -40 C and 27 C, tt at -40 C), because the order of the netlist changes where the fallback lands. The worst margin stays 57.50 deg (ff_hot, 125 C, range low).
-- **KLU measured in the start-up and stability benches, and left out.** Each deck ran at the same points on KLU and on the default solver with the front end in place (extracted core, startup_offset on the schematic). The CPU times below are summed over a bench's runs, and because the machine was shared, repeated runs of one deck on the default solver spread by up to 17%. startup (tt, ss_cold and ff_hot, both ranges) took 432 s on KLU against 374 to 427 s, needed gmin stepping at ss_cold where the default solver converges by Newton, and moved no figure by more than 0.0007 us or 37 uV. In startup_mc (tt and ss_cold, 30 samples each) KLU found no operating point at vdda 0 V in 8 of the 30 tt samples, where gmin and source stepping and the transient fallback all failed, so those runs gave no figure. The other 52 samples agree within 0.0013 points of LSB error, and the 30 at ss_cold took 604 s against 636 to 687 s. startup_offset (schematic, both ranges at three corners) took 197 s against 180 to 192 s with every figure within 0.002 us. stability took 595 s on KLU against 920 to 923 s, and all 18 runs converged, with margins within 0.002 deg and a DC gain 0.02 to 0.03 dB higher where both solvers converged by Newton. At tt, 125 C, range high, however, KLU went through source stepping and the transient fallback where the default solver needs gmin stepping alone, and under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, which would void the row rather than catch the fault. Every deck therefore stays on the default solver. KLU saves CPU clearly only in stability (about 35%), against the 24% it saved on a ramp-length transient.
+- **KLU measured in the start-up and stability benches, and left out.** Each deck ran at the same points on KLU and on the default solver with the front end in place (extracted core, startup_offset on the schematic). The CPU times below are summed over a bench's runs, and because the machine was shared, repeated runs of one deck on the default solver spread by up to 17%. startup (tt, ss_cold and ff_hot, both ranges) took 432 s on KLU against 374 to 427 s, needed gmin stepping at ss_cold where the default solver converges by Newton, and moved no figure by more than 0.0007 us or 37 uV. In startup_mc (tt and ss_cold, 30 samples each) KLU found no operating point at vdda 0 V in 8 of the 30 tt samples, where gmin and source stepping and the transient fallback all failed, so those runs gave no figure. The other 52 samples agree within 0.0013 points of LSB error, and the 30 at ss_cold took 604 s against 636 to 687 s. startup_offset (schematic, both ranges at three corners) took 197 s against 180 to 192 s with every figure within 0.002 us. stability took 595 s on KLU against 920 to 923 s, and all 18 runs converged, with margins within 0.002 deg and a DC gain 0.02 to 0.03 dB higher where both solvers converged by Newton. At tt, 125 C, range high, however, KLU went through source stepping and the transient fallback where the default solver needs gmin stepping alone, and under the planted nulling-resistor fault the run at tt, -40 C, range low stopped with a time step too small in the transient fallback, which would void the row rather than catch the fault. The start-up decks therefore stay on the default solver. KLU saves CPU clearly only in stability (about 35%), against the 24% it saved on a ramp-length transient, and stability runs on it since its node set was completed (the entry on stability's operating point).
 - **False LSB at ss_cold, range high, vset 0.85 V after the start-up resistors were bent.** The lsb bench's first operating point lost Newton (singular matrix in the mirror's xrps) and ngspice's transient fallback found the normal state, but the sweep from 27 to 125 C that follows it started in a wrong one, at 20.43 mV at 27 C against 20.12 mV in the sweep before. The point read 2.15% and 126 ppm/C (lsb, ss_cold, extracted core, commit 581cd9a) where the unit strings gave 0.61% and 9.4 ppm/C. With the sweeps swapped the wrong state moves to whichever sweep follows the fallback, and the same deck on KLU converges by Newton and gives the unit strings' figures to the last digit (0.61%, 9.38 ppm/C, 20.097 mV at 125 C). The resistors carry no LSB current, so the change only moved Newton's path. The node set of the next bullet removes it.
 - **The lsb bench's false point moved when the mirror's parks and dummies became bent devices.** On commit f65b8ef, ss_cold, range low, vset 0.95 V lost Newton at its first point and read 2.40% and 128.4 ppm/C, where the normal state gives 0.83% and 8.41 ppm/C, while range high, vset 0.85 V converged again. Two of the 60 mismatch samples at tt also took the fallbacks and read 7.42% and 491 ppm/C (range low, sample 9) and 4.22% and 147 ppm/C (range high, sample 25) instead of 0.45% and 10.5 ppm/C and 3.89% and 49.1 ppm/C, which took lsb_mismatch_high from 8.79% to 9.80%. Every time, the first sweep's fallback found the normal state at 27 C, and the second sweep then converged by Newton into a false one (10.240 mV at 27 C against 10.083 mV). A reset between the sweeps avoids that, but the transient operating point is itself a little off (0.845% against 0.832%), so only Newton gives the right figures. The node set now covers all 61 named nodes of the core, the mirror and the start-up, where it held 28, and top, bot and the mirror's drains follow vset. All 12 corner points and all 60 samples then reach their first point by Newton, the three false points take the figures above, and no other figure moves by more than 1.2e-6 points of error or 2e-4 ppm/C (lsb, tt with 30 samples, ss_cold and ff_hot, extracted core). The 12 corner points took 15 s of CPU instead of 134 s, and the run with samples at tt 56 s instead of 300 s. The schematic core (ss_cold) and the characterisation's copy of the sweep (ss_cold, both ranges) also converge by Newton. KLU with the old node set converged at the three failing points too, at 4.2 s a point against 0.9 s. The deck has no second attempt, because `option klu` and a reset in the control section do not change the solver.
 
