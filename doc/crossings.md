@@ -193,3 +193,17 @@ was not run to its end at that crossing.
 | tt_vdd_high_vdda_low | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset raising vg | at least -5, at most 5 | -3.8738 | % | tt_vdd_high_vdda_low range=1 | -3.8738 | -3.7734 | met on the schematic |
 | tt_vdd_high_vdda_low | startup | 8d8d619 | final LSB error after a start with 5 mV of OTA offset lowering vg | at least -5, at most 5 | 4.2252 | % | tt_vdd_high_vdda_low range=0 | 4.1088 | 4.2252 | met on the schematic |
 | tt_vdd_high_vdda_low | stability | 3ee061d | phase margin of the reference loop around the OTA | at least 55 | 65.608 | deg | tt_vdd_high_vdda_low range=0 temp=125 | 65.608 | 69.866 | met on the schematic |
+
+## Start-up with vdda ending at 3.6 V, rerun on the extracted core
+
+The three crossings where the startup row was missed above (tt_high, tt_vdd_low_vdda_high and ff_hot_wcs) were run again on commit d1ddeca, with the drawn core's extracted netlist and the current start-up and mirror (`signoff sim crossings/ravik_crossings.toml startup --corner tt_high,tt_vdd_low_vdda_high,ff_hot_wcs --samples 0`). The startup row is now met at all three; the worst is 0.678 us at ff_hot_wcs in range low, and 0 us at tt with vdda at 3.6 V. The rows below are signoff's table for that run, copied unchanged. The other benches and crossings were not rerun.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| LSB within 1% of final, after vdda reaches 3.0 V on a 10 us ramp from zero | at most 1 | 0.67829 | us | ff_hot_wcs range=0 | -0 | 0.67829 | met on the schematic |
+| highest tap voltage on the vdda ramp from zero (DR10) | at most 1.32 | 1.0532 | V | tt_high range=1 | 0.97613 | 1.0532 | met on the schematic |
+| highest tap voltage through a dip of vdda to 1.2 V for 2 us (DR8, DR10) | at most 1.32 | 1.0579 | V | tt_high range=1 | 0.97816 | 1.0579 | met on the schematic |
+| highest tap voltage starting from zero current at full vdda (DR10) | at most 1.32 | 1.0579 | V | tt_high range=1 | 0.9781 | 1.0579 | met on the schematic |
+| time ready_d is high while the LSB is outside 5%, vdda ramp from zero | at most 0 | 0 | us | tt_high range=0 | 0 | 0 | met on the schematic |
+| time ready_d is high while the LSB is outside 5%, vdda dip | at most 0 | 0.16416 | us | ff_hot_wcs range=1 | 0.12285 | 0.16416 | missed on the schematic |
+| time ready_d is high while the LSB is outside 5%, start at full vdda | at most 0 | 0 | us | tt_high range=0 | 0 | 0 | met on the schematic |
