@@ -38,7 +38,11 @@ xfront vfb vset range clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vg 
 if input_offset ne 0
   alter @n.xcore.xota.xinp.nsg13_hv_nmos[delvto]=$&input_offset
 end
-tran 10n 13u
+
+* The run starts from every node at 0 V (uic) rather than from an operating point with vdda at
+* 0 V, where the unbiased core left Newton, gmin and source stepping and the transient fallback
+* in 14 of the 30 samples at ss_cold. vdd's own nodes settle within the first steps.
+tran 10n 13u uic
 let nominal = 0.01*(1+range_high)
 let lsb = (v(xfront.t15)-v(xfront.t1))/14
 let last = length(time) - 1

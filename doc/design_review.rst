@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. The reference core is now drawn, and every bench that instantiates it (ramp, lsb, startup, startup_mc, stability, vdda_off) simulates its extracted netlist in CI; the comparators, mirror, ladder and clock buffer are still schematics. Figures from an earlier schematic run say so, and the model's figures name the model. R10 to R14 were found while the model, the encoder testbench and the flow were built. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. The reference core is now drawn, and every bench that instantiates it (ramp, lsb, startup, startup_mc, stability, vdda_off) simulates its extracted netlist in CI; the comparators, mirror, ladder and clock buffer are still schematics. Figures from an earlier schematic run say so, and the model's figures name the model. R10 to R14 were found while the model, the encoder testbench and the flow were built, and R15 and R16 while the run cost of CI was cut. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +169,15 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The comparators, which draw only gate leakage in DC and whose latches have no DC state of their own, are left out of the DC sweep, and so is the 1 Tohm shunt on every node.
      - lsb bench (rows lsb_accuracy, lsb_drift, lsb_mismatch_high and lsb_mismatch_low)
      - Every one of the 12 corner points converges by Newton, and the bench took 525 s of CPU for its 72 runs in CI where it took 9,268 s before (lsb, CI). The comparators moved no figure by more than 1e-4 of itself at tt and ff_hot. 3 of the 60 mismatch samples at tt still fell back (R9). The node set now covers every named node, and all 12 corner points and all 60 samples converge by Newton, in 71 s of CPU for the runs at tt, ss_cold and ff_hot and the run with samples at tt (lsb, not CI).
+   * - R15
+     - With range high and vdd then falling to 0 V, the range level shifter kept rh at 3.08 V (tt), so the 20 mV range stayed selected while vdd was down, against the plan. Its leaker, weaker than the cross-coupled PMOS, only biased the latch at power-up, and drew 10.3 uA from vdda in range high in operation.
+     - moderate
+     - The leaker's gate comes from a detector that is high only while vdd is down (an hv NMOS on vdd against a 0.5 uA hv PMOS), and the leaker now outpulls the PMOS.
+     - the mirror alone with vdd cycled at tt, ss_cold and ff_hot (schematic, by hand); operating points for the current
+     - rh falls to 0 V while vdd is down and returns to vdda with it at every corner, and the leaker draws no current in operation (mirror, schematic, not CI). No bench of CI cycles vdd with vdda up.
+   * - R16
+     - The stability bench reached its operating point through ngspice's gmin and source stepping and transient fallback at up to 10 of 18 points, and each change of netlist moved which points landed in a false state (a margin of 422 deg at ss_cold, range high, 125 C) or gave no figure, also under the planted nulling-resistor fault, which then catches nothing.
+     - serious
+     - The node set covers the comparators' latch, tail and preamp nodes and follows the corner's temperature, and the bench runs on KLU.
+     - stability bench (row phase_margin) and the fault null_resistor_short
+     - 14 of 18 points converge by Newton and the other 4 land at Newton's margins; every point gives a figure with and without the fault (stability, commit d1ddeca, not CI; see DR4 for CI).

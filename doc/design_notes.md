@@ -119,6 +119,7 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Timestep too small at vset in one start-up sample** (startup_mc, ss_cold sample 13 at 9.42 us, and tt sample 3 at 6.0 us before that). With ngdebug set, ngspice reports every node of the Newton solution as NaN, so a device evaluation failed and vset is named only because it is the first node not held by a source. At ss_cold it came on the edge of ready_a, where rpb falls in under 2 ns and the channel charge of xprp and xnrp pulls rp to -0.1 V, which kicks the ladder through the pass devices while it still hangs from vset alone. At tt it came in a quiet 10 ns step with the pass devices off, so no circuit event is common to both. The NaN belongs to one exact sequence of steps: 1 fF on vset, a pause and resume of the run at 9.4 us, or the resized comparators each removed it, and every such run ends at -1.88%. The start-up benches now carry the top level's wire loads, which converge in all 60 runs and move no sample by more than 0.0015 points of LSB error (startup_mc, tt and ss_cold, 30 samples). In the startup bench the loads add at most 0.014 us to a settling time and move no peak tap by more than 0.1 mV, and every row keeps its verdict (tt, ss_cold and ff_hot). The 1 Tohm shunt on every node of startup_mc did not prevent the NaN at ss_cold, and tt sample 3 now converges without it. This does not rule out the NaN at another sample or seed, because its device is not yet known.
 - **A ramp run took 10 to 15 CPU minutes.** Profiling a 16-cycle ramp at tt showed that matrix load, that is device evaluation, took 203 of its 258 s. The d_cosim encoder is an XSPICE device, and ngspice then sets trtol to 1 for the whole circuit, which doubles the steps of every clocked cycle. The ramp decks now set xtrtol back to 7, which took that short ramp from 259 to 173 s of CPU with every code equal. Two further cuts were tried and taken out again. A 10 ns cap on the step (ngspice otherwise caps it at the 1 ns print step, so the 5 us power-up costs 5000 points) and a reltol of 3e-4 took one full run at ss_cold from 661 to 274 s of wall time with other runs beside it, but with the larger comparator the step collapsed near the first clock edges at tt and ff_hot in two CI runs (with and without the looser reltol), while 40-cycle test ramps with xtrtol alone ran through at both points.
 - **Ramp still over its CPU budget of 6 minutes.** Two more cuts were measured on one ramp (range low, vset 0.85 V, fclk 100 MHz) with other runs beside it. A power-up of 3 us in place of 5 us (ready_d rises at 1.75 us and the ladder span is within 0.5% at 1.86 us at ss_cold) saved only 2.5% of CPU (522 to 509 s at ss_cold), because the clock is held low there and the steps are cheap. A reltol of 2e-4 in the ramp deck cut the CPU by 25% at ss_cold (522 to 391 s) and 17% at tt (441 to 365 s) with every code of every cycle equal, but at ff_hot, range high, vset 0.95 V the run stopped with a time step too small at 6.09 us. Neither cut is in.
+- **startup_mc lost 14 of its 30 samples at ss_cold in CI.** With this round's netlists the operating point with vdda at 0 V, where every core node sits near 0 V and the bipolars carry no current at -40 C, left Newton, gmin and source stepping and the transient fallback (a time step too small at an npn13G2 of Q2), so those runs gave no figure (CI of commit c934529). The deck now starts its transient from every node at 0 V (uic), which is what a power-up from zero is, and all 60 samples give a figure. Where both starts gave one, the final LSB errors differ by at most 0.0015 points (startup_mc, tt and ss_cold, 30 samples each, extracted core).
 - **Ramp on KLU with a looser reltol.** A 16-sample copy of the CI ramp deck at tt, range low, vset 0.85 V (5 us of power-up with the clock held low, then 43 clocked cycles, the ramp compressed into 16 samples) took 220 s of CPU on the default solver. With every code and the power equal it took 181 s on KLU, 146 s on KLU with reltol 2e-4, 124 s with 5e-4, and 142 s on KLU with trap integration (old netlists); on the new netlists with the bent resistors 157 s on KLU, 116 s with 5e-4, 102 s with 1e-3 and 99 s with trap and 5e-4. At reltol 1e-3 a clocked cycle took 79 time points, 27 of them in the nanosecond after the rising edge and 25 after the falling edge, against about 210 at 1e-4. The power-up alone took 45 s (5,000 points at the 1 ns cap).
 - **Time step too small at the start of a clock edge with reltol 1e-3.** The full ramp at 1e-3 with a 2 ns step cap stopped at 3 of 5 points at tt (3.15, 3.65 and 3.92 us), and with the 1 ns cap at ff_hot, range high, vset 0.85 V (3.37 us); both name an npn13G2 of Q2 in the extracted core, and every stop falls on the first point of a rising clock edge. The run is repeatable to the step, and the same deck stopped at 3.45 us ran through, so the failure depends on the exact sequence of steps. At that ff_hot point it stayed with itl4 of 100, rshunt of 1e12, vntol of 1e-4, the default solver and a clock without breakpoints (a tanh of a sine), and moved to 4.44 us with trap; reltol 5e-4, 7e-4 and a chgtol of 1e-15 ran through. The ramp deck takes KLU and reltol 5e-4 with the 1 ns cap. The failure mode stays possible after any change of netlist, so a ramp that stops this way is first rerun at a lower reltol.
 - **Step cap and power-up of the ramp.** A 2 ns cap took the 16-sample copy at reltol 1e-3 from 102 to 71 s with every code equal, but it is part of the failures above; with 5 ns ready fell low from cycle 15 on, and with 10 ns (KLU, 1e-4) the first clocked step did not converge. The ramp instead holds the clock low for 3 us in place of 5 us and reads the first sample after 20 cycles in place of 24: the encoder's reset, two synchroniser stages and 16 cycles of ready count take 19, so one is spare.
