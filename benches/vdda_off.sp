@@ -37,10 +37,14 @@ aenc [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 dready drst dclk]
 + [oready ounder oover ocode3 ocode2 ocode1 ocode0] encoder
 aout [oready ounder oover ocode3 ocode2 ocode1 ocode0] [ready under over code3 code2 code1 code0] to_analog
 
+* The encoder is an XSPICE device, so ngspice sets trtol to 1 for the whole circuit; xtrtol
+* puts back the default of 7, and the run takes KLU as the ramp does.
+.option klu
 .tran 100p {30*period}
 .save v(ready) v(under) v(over) v(code3) v(code2) v(code1) v(code0) i(vsetsrc) v(ready_d)
 
 .control
+set xtrtol=7
 run
 let outputs = (v(ready)+v(under)+v(over)+v(code3)+v(code2)+v(code1)+v(code0))/vdd
 meas tran outputs_high max outputs from=$&period

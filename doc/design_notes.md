@@ -123,6 +123,9 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Ramp on KLU with a looser reltol.** A 16-sample copy of the CI ramp deck at tt, range low, vset 0.85 V (5 us of power-up with the clock held low, then 43 clocked cycles, the ramp compressed into 16 samples) took 220 s of CPU on the default solver. With every code and the power equal it took 181 s on KLU, 146 s on KLU with reltol 2e-4, 124 s with 5e-4, and 142 s on KLU with trap integration (old netlists); on the new netlists with the bent resistors 157 s on KLU, 116 s with 5e-4, 102 s with 1e-3 and 99 s with trap and 5e-4. At reltol 1e-3 a clocked cycle took 79 time points, 27 of them in the nanosecond after the rising edge and 25 after the falling edge, against about 210 at 1e-4. The power-up alone took 45 s (5,000 points at the 1 ns cap).
 - **Time step too small at the start of a clock edge with reltol 1e-3.** The full ramp at 1e-3 with a 2 ns step cap stopped at 3 of 5 points at tt (3.15, 3.65 and 3.92 us), and with the 1 ns cap at ff_hot, range high, vset 0.85 V (3.37 us); both name an npn13G2 of Q2 in the extracted core, and every stop falls on the first point of a rising clock edge. The run is repeatable to the step, and the same deck stopped at 3.45 us ran through, so the failure depends on the exact sequence of steps. At that ff_hot point it stayed with itl4 of 100, rshunt of 1e12, vntol of 1e-4, the default solver and a clock without breakpoints (a tanh of a sine), and moved to 4.44 us with trap; reltol 5e-4, 7e-4 and a chgtol of 1e-15 ran through. The ramp deck takes KLU and reltol 5e-4 with the 1 ns cap. The failure mode stays possible after any change of netlist, so a ramp that stops this way is first rerun at a lower reltol.
 - **Step cap and power-up of the ramp.** A 2 ns cap took the 16-sample copy at reltol 1e-3 from 102 to 71 s with every code equal, but it is part of the failures above; with 5 ns ready fell low from cycle 15 on, and with 10 ns (KLU, 1e-4) the first clocked step did not converge. The ramp instead holds the clock low for 3 us in place of 5 us and reads the first sample after 20 cycles in place of 24: the encoder's reset, two synchroniser stages and 16 cycles of ready count take 19, so one is spare.
+- **Trapezoidal integration in the ramp, tried and left out.** The configuration integrates with gear. With `method=trap` in the ramp deck (KLU, reltol 5e-4), single runs alone on the machine took 259 s of CPU in place of 338 s at tt and 262 s in place of 363 s at ss_cold (range low, vset 0.85 V, commit 494ec7c), with every code of all 131 cycles equal there and at ff_hot, range high, vset 0.95 V. Over all 18 points, though, ff_hot, range high, vset 0.85 V stopped with a time step too small at 3.33 us, at the same npn13G2 of Q2 (x398) and the same first clock edges as the failures at reltol 1e-3 above, and ff_hot, range low, vset 0.95 V changed 23 of its codes (ramp at tt, ss_cold and ff_hot, not CI). The ramp stays on gear.
+- **vdda_off on the default solver with trtol 1.** The power-sequence deck runs the encoder through d_cosim, so ngspice had set trtol to 1 there too, and it solved 10,688 time points in 30 cycles. With xtrtol set back to 7 and KLU, as in the ramp, it takes 6,547 points and 143 s of CPU in place of 227 s alone on the machine; ready, code and flags stay low, and the current from vset reads 0.0290 uA in place of 0.0273 uA (vdda_off, tt, extracted core).
+- **KLU in startup_mc, tried and left out.** Since the deck starts from uic it has no operating point for KLU to lose. On KLU the 30 samples at tt and the 30 at ss_cold gave the same figures to the last digit printed (-4.9629 to 5.7345% and -3.6438 to 5.268%) and took 886 s of CPU at each corner, both corners running at once on 8 cores; in CI on the default solver the 60 runs took 1,688 s of wall time beside the other runs, so KLU saves nothing measurable there (startup_mc, tt and ss_cold, extracted core, not CI).
 - **Mismatch samples of the lsb bench without a clean operating point.** Some samples failed Newton at one step of the temperature sweep, and ngspice fell back on gmin and source stepping and a transient operating point, which can land in a wrong state (7% error and 550 ppm/C in one sample). The lsb and stability benches now set the first point near the normal state with .nodeset, allow more iterations, and give the internal nodes of the rppd strings a 1 Tohm path (rshunt), so every step starts from the step before.
 - **The lsb bench on the extracted core fell into ngspice's fallbacks** in 16 of 72 CI runs, which took up to 779 s each and 9,268 s of CPU in all, and at ss_cold, range high, vset 0.95 V the transient fallback ended in a false state (100% error). Runs without the fifteen comparators converged by Newton in 2.5 s and gave 0.73% there. In DC the comparators draw only gate leakage, which moved no figure by more than 1e-4 of itself at tt and ff_hot, and their SR latches have no state of their own, so the bench leaves them out. The 1 Tohm shunt on every node then still sent Newton into the fallbacks in some mismatch samples, and the fallback gave 4.21% in one where Newton gives 0.91%. Without the shunt all twelve corner points converge by Newton (lsb, tt, ss_cold and ff_hot), and 57 of the 60 mismatch samples at tt; three still stop on a singular matrix in an rppd string and fall back. KLU without the shunt failed in five other samples, and a first point with a 1 Gohm shunt ahead of the sweeps left one sample without any figure and sent a corner point into the fallback. A 1 Gohm shunt throughout converges but moves the LSB by about 1%.
 - **Stability runs under the planted nulling-resistor fault found no operating point** at ss_cold, -40 C, range high: Newton, gmin and source stepping failed, and so did the transient operating point. The node set still held the first cut's A' and B' (0.89 V against 1.15 V now) and left the range level shifter, a cross-coupled pair, to settle on its own. The stability bench now starts from the converged state at 27 C, with vg, ready_a and the level shifter's nodes taken from the corner's supplies and range. All 18 runs of the fault give a figure (38.4 to 50.3 deg) and all 18 clean runs meet the row (stability, tt, ss_cold and ff_hot). One clean run (tt, -40 C, range high) still reaches its first point through ngspice's transient operating point and lands in the normal state (70.0 deg, as in its neighbours). A DC temperature sweep from 27 C ahead of the AC analysis does not help, because the AC analysis solves its operating point afresh.
