@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Tian's double injection at vg with the operating point and loads in place.
      - stability bench, phase_margin row, both ranges and three temperatures
-     - 57.5 deg worst on the extracted core (ff_hot, 125 C); 62.6 to 65.5 deg at tt and 66.7 to 70.5 deg at ss_cold (stability, CI). The schematic gave 61.1 deg, so extraction costs about 3.6 deg at ff_hot. The planted nulling-resistor fault, drawn and netlisted alike, gives 37 to 50 deg (stability, fault runs).
+     - 57.5 deg worst on the extracted core (ff_hot, 125 C); 62.6 to 65.5 deg at tt and 66.7 to 70.5 deg at ss_cold (stability, CI). The schematic gave 61.1 deg, so extraction costs about 3.6 deg at ff_hot. The planted nulling-resistor fault, drawn and netlisted alike, gives 37.3 to 53.0 deg over the 18 points, 37.3 deg at ff_hot, -40 C (stability under the fault, CI).
    * - DR5
      - At ss_cold with vset 0.95 V and range high, t15 and the ramp end lie above vdd.
      - serious
@@ -46,9 +46,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - DR6
      - CI of about 47 minutes against the 30-minute aim.
      - serious
-     - 128 samples, bisection inside one run, faults aimed at short benches (lsb and stability). The ramp holds the clock low while the reference starts. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when the d_cosim encoder is present, and the ladder segments are single kit devices with m.
-     - CPU time of one ramp at tt and ss_cold; CI wall time
-     - xtrtol cut a 16-cycle ramp at tt from 259 to 173 s of CPU with every code equal (profiling runs). A step cap, a shorter power-up and a looser reltol were measured and left out (design notes). On the extracted core each full ramp takes 592 to 689 s in CI beside the other runs, and the agreement bench adds six ramp-length runs. With the lsb bench down from 9,268 to 525 s (R14), the whole CI took 3,384 s on 8 cores with nothing else running (CI of aa112b9), inside CI's 120 minutes but over the plan's 45 minutes and its 30-minute aim; listed open in signoff/pending (ramp_cpu_budget).
+     - 128 samples, a search inside one run, faults aimed at short benches (lsb and stability). The ramp holds the clock low for 3 us while the reference starts and reads its first sample 20 cycles later. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when the d_cosim encoder is present, and run on KLU at reltol 5e-4 with the configuration's gear integration. The ladder segments are single kit devices with m, and the strings that set no ratio (start-up sense and delay, the mirror's parks and dummies) are one bent rppd each. The offset search interpolates instead of halving. .ci/run prints its wall time, user CPU and core count.
+     - CPU time of one ramp at tt and ss_cold; CI's wall time and user CPU
+     - On the machine of the CI of commit c934529 the whole CI took 1,353 s and 161.8 CPU-minutes on 8 cores, where the CI of 64e2fe3 had taken 3,708 s and 412 CPU-minutes, and one ramp at 100 MS/s 223 to 257 s of CPU. The machine of the CI of 49f8fc9 runs the same decks about 1.5 times slower (the agreement bench's own CPU figure, 261 to 284 s a point there, 401 to 436 s here); CI took 1,895 s and 228.9 CPU-minutes on 8 cores there, and a ramp at ss_cold 363 s alone. That is inside CI's 120 minutes on 8 cores but over the plan's 30 minutes, its 200 CPU-minutes and the ramp's 6 minutes on that machine; listed open in signoff/pending (ramp_cpu_budget). Trapezoidal integration, a cap on the time step and reltol 1e-3 were measured and left out, since each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp (design notes).
    * - DR7
      - V_BE and the zero-TC ratio taken from the wrong device.
      - serious
@@ -60,13 +60,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Current-sensing start-up with a defined operating point: M_p copies the branch current into a copy of R_b, M_n pulls T down above the V_BE onset, M_s pulls vg down while T is high. The ready delay is a quarter copy of the branch current charging C_d, so it follows the loop over process, temperature and vdda.
      - startup bench: ramp from zero at every corner, dip, start at full vdda; startup row
-     - The core re-arms after the dip at every corner. The startup row is met at every corner on the extracted core, 0.016 us at worst (ss_cold; 0.107 us at ff_hot on the schematic), where the weak pull-up of the first cut gave 1.58 us at ss_cold (startup, CI).
+     - The core re-arms after the dip at every corner. The startup row is met at every corner on the extracted core, 0.012 us at worst (ss_cold; 0.107 us at ff_hot on the schematic), where the weak pull-up of the first cut gave 1.58 us at ss_cold (startup, CI).
    * - DR9
      - With vdda at 0 V the encoder reports codes near 0 and vset feeds the source mirror's well.
      - serious
      - ready_a, ready_d and the encoder hold code 0 until ready; hv NMOS pass devices at both ladder ends.
      - vdda_off bench: ready low, code 0, under 1 uA from vset
-     - ready, code and flags stay low and vset supplies 0.009 uA (vdda_off, tt). Rows vdda_off_vset_current and vdda_off_outputs run in CI. The encoder testbench checks code 0 with no flag at every edge while ready is low, with ready_d changed at 20 phases of clk and rst_n in mid-run, and the reset test finds no unknown output after reset in four power-up schedules (encoder bench, Icarus; rows encoder_failures, encoder_checks and encoder_reset_unknown). The planted fault bubble_padding_swapped is caught.
+     - ready, code and flags stay low and vset supplies 0.029 uA (vdda_off, CI, extracted core). Rows vdda_off_vset_current and vdda_off_outputs run in CI. The encoder testbench checks code 0 with no flag at every edge while ready is low, with ready_d changed at 20 phases of clk and rst_n in mid-run, and the reset test finds no unknown output after reset in four power-up schedules (encoder bench, Icarus; rows encoder_failures, encoder_checks and encoder_reset_unknown). The planted fault bubble_padding_swapped is caught.
    * - DR10
      - Taps follow vg during start-up and reach 2.7 V after a restart at full vdda.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - M_n senses S = I R_b against its threshold, which lies above the V_BE onset at every temperature, so M_s injects until the bipolars conduct.
      - startup bench, starts with 5 mV of OTA offset either way (rows offset_up_start and offset_down_start)
-     - Near half current both branches are equal resistors, so the OTA offset sets a second operating point there, and a stronger M_s only moves the margin. About 0.15 uA into A until ready_a now holds A' some 10 mV above B' there. Both offset starts are met at every corner, -4.58% to +4.58% (startup, CI). Over 30 mismatch samples at tt and at ss_cold the start ends within 5% in every sample that converges (row startup_mismatch, CI).
+     - Near half current both branches are equal resistors, so the OTA offset sets a second operating point there, and a stronger M_s only moves the margin. About 0.15 uA into A until ready_a now holds A' some 10 mV above B' there. Both offset starts are met at every corner on the schematic, -4.58% to +4.58% (startup_offset, schematic run of an earlier CI); the bench cannot plant the offset in the extracted core. Over 30 mismatch samples at tt and at ss_cold every start reaches regulation; 2 of the 60 end outside 5% (5.73% at worst, tt), which is the LSB spread of R9 (row startup_mismatch, CI). Both offset starts are measured on the schematic only (R3, offset_up_start and offset_down_start).
    * - R2
      - ready goes high, and stays high, while vdda is too low for a correct LSB.
      - serious
@@ -102,13 +102,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The core is drawn by layout/ravik_refcore.py. signoff/refcore.toml checks DRC, LVS and extraction and holds the core's phase margin alone, and signoff/ravik.toml simulates the extracted core in every bench that includes it.
      - signoff/refcore.toml (drc, lvs, pex, refcore_phase_margin, fault rb_unit_missing); ravik.toml rows lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows
-     - DRC clean, LVS match of 475 devices and 6 ports, 52,182 um2 and 1,946 fF of wiring; the core alone keeps 57.2 deg at ff_hot (refcore, CI). With the extracted core in ravik.toml, lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows hold at every point (CI). The fault rb_unit_missing is caught by LVS.
+     - DRC clean, LVS match of 334 devices and 6 ports, 52,182 um2, and 1,782 fF of wiring from Magic of which the simulated netlist keeps 1,122 fF without the floating rppd bodies; the core alone keeps 57.2 deg at ff_hot (refcore, CI). With the extracted core in ravik.toml, lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows hold at every point (CI). The fault rb_unit_missing is caught by LVS.
    * - R4
      - A vdda step of 0.6 V in 100 ns inside the 3.0 to 3.6 V range moves the LSB by up to 22% for about 0.25 us while ready_d stays high. The LSB follows the slew of vdda, about 3.6% per V/us at tt, and the ready circuit sees only the current onset and a railed vg.
      - serious
      - None yet. A fall-rate and rise-rate detector on vdda that clears ready_h is a new block, and the supply rejection of the branch sources at a few MHz is not yet understood (moving the 150 fF vg wire load to vdda only brings 22% to 18%).
      - review deck with a stepped vdda (not in the project); row dip_ready_early for the dip
-     - Open: 0.26 us and 22% at tt, ss_cold and ff_hot (review deck). Edges of 700 ns at tt and 1 us at ss_cold stay within 3.3%. The same slew keeps the LSB more than 1% off while the 10 us ramp goes on to 3.6 V, so the startup row reads 1.52 us at tt with vdda at 3.6 V (crossings). Listed in signoff/pending (supply_slew_ready, crossing_startup_vdda_high).
+     - Open: 0.26 us and 22% at tt, ss_cold and ff_hot (review deck). Edges of 700 ns at tt and 1 us at ss_cold stay within 3.3%. On an older schematic the same slew kept the LSB more than 1% off while the 10 us ramp went on to 3.6 V (1.52 us at tt); on the extracted core with the current start-up and mirror the startup row reads 0 us there and 0.68 us at worst (ff_hot_wcs) of the three crossings with vdda at 3.6 V (crossings, rerun on commit d1ddeca). Listed in signoff/pending (supply_slew_ready).
    * - R5
      - With 5 mV of OTA offset lowering vg, ready_d rises at 2.85 V of vdda and stays high for 1.37 us at tt while the LSB is 5.15 to 5.35% off on the 10 us ramp. The final error is 4.23%.
      - moderate
@@ -132,13 +132,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - The whole Newton solution turned NaN at one exact sequence of steps, and vset was only the first node not held by a source. The start-up benches now carry the top level's wire loads (vset, top, bot, taps, vc, nb, vfb), which moves every converged figure by under 0.002 points. The device that returned the NaN is not known.
      - startup_mc bench, 30 samples at tt and at ss_cold (row startup_mismatch)
-     - Every run converges and every sample ends within 5%, worst 4.57% (ss_cold sample 6; startup_mc, convergence runs). At ff_hot, as information, -4.80 to +4.83%. A second draw at ss_cold (seed 2) gives one sample at +7.01%, which is the LSB spread of R9 rather than a failed start.
+     - On the schematic every run converged and every sample ended within 5%, worst 4.57% (ss_cold sample 6; startup_mc, convergence runs); a second draw at ss_cold (seed 2) gave one sample at +7.01%, which is the LSB spread of R9 rather than a failed start. On the extracted core the operating point with vdda at 0 V later lost 14 of the 30 samples at ss_cold (CI of commit c934529), so the deck now starts its transient from every node at 0 V (uic): all 60 samples give a figure, 2 end outside 5% (5.73% at tt sample 28, -4.96% the lowest; startup_mc, CI).
    * - R9
      - The LSB is used untrimmed, and over 30 mismatch samples at tt it spreads by 1.85% sigma (range low), so three sigma is about 6.3% against 5%. The bipolars (the kit gives each npn13G2 about 10% area mismatch whatever its size), the resistors, the OTA and the branch sources all take part.
      - serious
      - None in the design yet. Three cuts were tried (design notes): four and six copies of each branch, and Q1:Q2 as 4:32 with resistor units of four times the area. The best gave 4.03% and -4.45% in range low, but moved a start with OTA offset out of 5% and gave the core a unit of another shape than the ladder's.
      - lsb bench, rows lsb_mismatch_high and lsb_mismatch_low, 30 samples at tt, both ranges
-     - Open: 7.84% (range low) and -7.58% (range high) at three sigma on the extracted core, whose mismatch is drawn finger by finger (lsb, 30 samples, tt, CI); 6.63% and -6.69% on the schematic. In CI three of the 60 samples went through ngspice's fallbacks; with the node set completed all 60 reach their first point by Newton (lsb, tt, not CI). The same spread puts 3 of 60 start-up samples just outside 5% (startup_mismatch, 5.39%). Listed in signoff/pending.
+     - Open: 8.79% (range low) and -8.73% (range high) at three sigma on the extracted core, whose mismatch is drawn finger by finger (lsb, 30 samples, tt, CI); 6.63% and -6.69% on the schematic. The earlier CI of commit aa112b9 gave 7.84% and -7.58%; the bent devices renumbered the netlist and so changed the draws, and with the completed node set all 60 samples reach their first point by Newton. The same spread puts 2 of 60 start-up samples outside 5% (startup_mismatch, 5.73%). Listed in signoff/pending.
    * - R10
      - The comparator's preamp settles with a time constant of about 6 ns (33 kohm loads, 150 fF hold capacitors), so a step of vfb in the cycle before moves the threshold.
      - moderate
@@ -180,4 +180,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The node set covers the comparators' latch, tail and preamp nodes and follows the corner's temperature, and the bench runs on KLU.
      - stability bench (row phase_margin) and the fault null_resistor_short
-     - 14 of 18 points converge by Newton and the other 4 land at Newton's margins; every point gives a figure with and without the fault (stability, commit d1ddeca, not CI; see DR4 for CI).
+     - Every point gives a figure with and without the fault. In CI 14 of the 18 points converge by Newton, and the four at 125 C at tt and ss_cold by source stepping (two) and the transient fallback (two); their margins lie within 0.05 deg of the other range at the same point (stability, CI). The planted fault gives 37.3 to 53.0 deg at all 18 points (faults, CI of commit c934529).

@@ -21,18 +21,18 @@ The LSB sets the controller's loop gain, so it comes from a resistor-compensated
 
 ## Results
 
-The reference core is drawn, and every bench that includes it simulates its extracted netlist; the mirror, ladder, comparators and clock buffer are schematics. The encoder is RTL, in Icarus through d_cosim on transistor runs, and goes through the stock OpenROAD flow. The real-number model is characterised from block runs at each corner. "CI" is the signoff run that .ci/run made on a clean clone of commit aa112b9 (8 cores, empty HOME, nothing else running). doc/datasheet.md gives every row with its run and source, the project's own rows, the power by supply and block, the curves and the known limits.
+The reference core is drawn, and every bench that includes it simulates its extracted netlist; the mirror, ladder, comparators and clock buffer are schematics. The encoder is RTL, in Icarus through d_cosim on transistor runs, and goes through the stock OpenROAD flow. The real-number model is characterised from block runs at each corner. "CI" is the signoff run that .ci/run made on a clean clone of commit 49f8fc9 (8 cores, empty HOME, nothing else running), which took 1,895 s of wall time and 228.9 CPU-minutes of user time (CPU time below). doc/datasheet.md gives every row with its run and source, the project's own rows, the power by supply and block, the curves and the known limits.
 
 | Row | Limit | Worst figure | Where (run, source) | Status |
 |---|---|---|---|---|
 | transitions_tt | 0.5 LSB | 0.125 LSB | tt (ramp, CI, extracted core) | met |
 | transitions | 0.5 LSB | 0.25 LSB | ss_cold, range low (ramp, CI, extracted core) | met |
 | transitions_200msps (stretch) | 0.5 LSB | 0.25 LSB | every corner (ramp, CI, extracted core) | met |
-| power | 3.0 mW | 1.23 mW | tt, range high (ramp, CI, extracted core) | met |
+| power | 3.0 mW | 1.145 mW | tt, range high, vset 0.95 V (ramp, CI, extracted core) | met |
 | offset_sigma | 2.5 mV | 1.69 mV | tt, vcm 1.10 V (offset, CI, schematic) | met |
 | lsb_accuracy | 5% | 0.83% | ss_cold, range low, vset 0.95 V (lsb, CI, extracted core) | met |
 | lsb_drift | 200 ppm/C | 20.5 ppm/C | tt (lsb, CI, extracted core) | met |
-| startup | 1 us | 0.016 us | ss_cold (startup, CI, extracted core) | met |
+| startup | 1 us | 0.012 us | ss_cold (startup, CI, extracted core) | met |
 | phase_margin | 55 deg | 57.5 deg | ff_hot, 125 C (stability, CI, extracted core) | met |
 | model_agreement | 0.25 LSB | 0.125 LSB | ss_cold range low and ff_hot (agreement, CI, model against the extracted core); 0 LSB at tt and at ss_cold range high | met |
 | encoder_failures, encoder_checks | 0, 1000 | 0 in 8,276 checks | encoder (CI, Icarus) | met |
@@ -40,21 +40,33 @@ The reference core is drawn, and every bench that includes it simulates its extr
 | flow_violations | 0 | 0 | flow (CI, routed encoder) | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | +0.22 ns, +0.12 ns | slow and fast corners, 5% derate (flow, CI) | met |
 
-The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0.15 us), startup_mismatch (5.39%), lsb_mismatch_high and lsb_mismatch_low (7.84% and -7.58%), kick_residual_t1 (0.112 LSB at ff_hot), and offset_up_start and offset_down_start, which cannot be measured on the extracted core. signoff/ravik.toml ends SIGNOFF OPEN. The planted faults mirror_half_to_dummy, null_resistor_short and bubble_padding_swapped are caught in CI, and rb_unit_missing by LVS in signoff/refcore.toml, which ends SIGNOFF PASS.
+The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0.15 us), startup_mismatch (5.73%, 2 of 60 samples), lsb_mismatch_high and lsb_mismatch_low (8.79% and -8.73%), kick_residual_t1 (0.112 LSB at ff_hot), and offset_up_start and offset_down_start, which cannot be measured on the extracted core. signoff/ravik.toml ends SIGNOFF OPEN. The planted faults mirror_half_to_dummy, null_resistor_short and bubble_padding_swapped are caught in CI, and rb_unit_missing by LVS in signoff/refcore.toml, which ends SIGNOFF PASS.
 
-`make stress` reports the largest device voltages at ff_hot (doc/stress.md); hv gates reach 3.61 V against the 3.3 V of the process specification, which stays open. The crossings of the specification's ranges beyond the three corners are in doc/crossings.md (make crossings, run on the schematic before the layout).
+`make stress` reports the largest device voltages at ff_hot (doc/stress.md); hv gates reach 3.61 V against the 3.3 V of the process specification, which stays open. The crossings of the specification's ranges beyond the three corners are in doc/crossings.md (make crossings, run on the schematic before the layout; the three crossings with vdda at 3.6 V where the startup row was missed were run again on the extracted core, and meet it).
 
 ## Layout
 
 The reference core (ravik_refcore with its OTA and start-up) is drawn by layout/ravik_refcore.py, one KLayout script that places the kit's PCells and draws every wire by hand (`make layout`, which writes build/gds/ravik_refcore.gds). The nine npn13G2 form a 3 by 3 array with Q1 in the centre. Every branch resistor is a string of the 1 um by 7.5 um rppd unit of the ladder, interleaved with its partners in one row with a dummy at each end, and the degeneration strings sit with the branch PMOS in one well on vdda. The OTA's input pair is interleaved ABBA.
 
-signoff/refcore.toml (kind analog) checks the drawn core. In its run on a clean clone (CI) the kit's DRC deck finds no error (LU.b included) and the core takes 52,182 um2 (232 by 225 um). Since the start-up's three resistors became bent devices, its run on commit 581cd9a (not CI) ends SIGNOFF PASS with the same area, LVS matches 334 devices and 6 ports (475 in CI), and Magic extracts 1,783 fF of wiring (1,946 fF in CI), 111 fF of it on vg and 75 fF on vc. The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
+signoff/refcore.toml (kind analog) checks the drawn core. In CI it ends SIGNOFF PASS: the kit's DRC deck finds no error (LU.b included), the core takes 52,182 um2 (232 by 225 um), LVS matches 334 devices and 6 ports, and the core alone keeps 57.2 deg of phase margin at ff_hot. Magic extracts 1,782 fF of wiring, 111 fF of it on vg and 74 fF on vc. The start-up's sense and delay strings are bent rppd devices, one each, where they set no ratio to the ladder, which took the core from 457 to 292 rppd instances (design notes). The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
 
-The benches simulate the extracted core through `make extracted`, which puts back the schematic's selft=0 on the bipolars and drops the rppd bodies that Magic leaves as floating nets (660 fF on commit 581cd9a, 765 fF in CI, almost all of it to the well and substrate that the rppd model already carries). With those nets a 3 us start-up took 254 s of CPU instead of 8 s. The core's layout is in doc/ravik_refcore_layout.png.
+The benches simulate the extracted core through `make extracted`, which puts back the schematic's selft=0 on the bipolars and drops the rppd bodies that Magic leaves as floating nets (660 fF, almost all of it to the well and substrate that the rppd model already carries), so the benches and signoff's extraction check see 1,122 fF (CI). With those nets a 3 us start-up took 254 s of CPU instead of 8 s. The core's layout is in doc/ravik_refcore_layout.png.
 
 ## CPU time
 
-The ramp sets the CI time. Its decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when an XSPICE device is present. In CI each of the 18 ramp runs took 592 to 689 s of wall time beside the other runs (11,609 s in all, extracted core), and the agreement bench's six transistor ramps with their characterisation took 4,279 s. The lsb bench took 525 s for its 72 runs, where it took 9,268 s in the last CI of the previous cut, because the comparators left its DC sweep. The whole CI took 3,384 s (56.4 minutes, 389 CPU minutes of user time) on 8 cores with nothing else running. That is inside CI's 120 minutes but over the plan's 45-minute limit and its 30-minute aim, and the ramp's 6-minute budget stays open in signoff/pending (ramp_cpu_budget).
+.ci/run prints its wall time, the user CPU of everything that it ran (the shell's `times`) and the number of cores. CI on commit 49f8fc9 took 1,895 s of wall time and 13,735 s of user CPU (228.9 CPU-minutes) on 8 cores with nothing else running. By bench, as the sum of each run's wall time beside the other runs (one ngspice thread a run): ramp 6,145 s for its 18 runs (301 to 397 s each, 367 to 397 s at ss_cold at 100 MS/s), agreement 2,466 s for its 6 points by its own CPU figure (401 to 436 s each, 48 to 63 s of it the characterisation), startup_mc 1,702 s for 60 runs, offset 1,226 s for 180, startup 547 s, stability 348 s, startup_offset 327 s, hysteresis 282 s, the three planted faults 160 s of wall time, vdda_off 124 s, kick 122 s and lsb 93 s for 72 runs.
+
+The cuts since the CI of commit 64e2fe3 (3,708 s and 412 CPU-minutes), each with its measured figure in the design notes:
+
+- the ramp on KLU at reltol 5e-4, with a 3 us power-up and a 20-cycle lead; every code within one step of the ramp of the run before;
+- the strings that set no ratio to the ladder (the start-up's sense and delay strings, the mirror's parks and dummies) as one bent rppd each, 384 rppd instances in a ramp deck in place of 549, with the drift rechecked;
+- the offset search, interpolating in place of halving (2,376 s to 1,036 s for its 180 runs);
+- the lsb and stability benches started by Newton from a complete node set;
+- vdda_off on KLU with xtrtol 7.
+
+Trapezoidal integration, a cap on the time step and reltol 1e-3 in the ramp were measured and left out: each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp.
+
+The CI of commit c934529, with the same decks but startup_mc's start and vdda_off's solver, took 1,353 s and 161.8 CPU-minutes on the machine of that time. The machine of this CI runs the same decks about 1.5 times slower: the agreement bench, which prints its own CPU time, took 261 to 284 s a point there and 401 to 436 s here. So the plan's 200 CPU-minutes (aim 150), 30 minutes on 8 cores and 6 CPU-minutes a ramp at ss_cold (223 to 257 s there, 363 s alone here) are met on the earlier machine and missed on this one, and two cores of this machine would need at least 115 minutes, within 5 minutes of CI's 120. The budget stays open in signoff/pending (ramp_cpu_budget).
 
 ## Using it
 
@@ -65,7 +77,7 @@ make ramp      # converts at typical and prints every transition
 make test      # the project's own tests: transition finder and encoder in d_cosim
 ```
 
-`make lsb`, `make offset`, `make startup`, `make stability`, `make hysteresis` and `make agreement` run the other benches at tt (`CORNER=ss_cold` picks another corner). `make encoder` runs the encoder testbenches in Icarus and `make flow` takes the encoder through the stock OpenROAD flow into build/flow. Three targets stay outside CI: `make linearity` runs the model alone on a sine histogram and writes doc/linearity.md, `make plots` draws the datasheet's curves from the run folders of a signoff run (matplotlib, installed with `python3 -m pip install matplotlib`), and `make stress` reports the largest device voltages at ff_hot into doc/stress.md. `make crossings` runs the short benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about two CPU hours). `make layout` draws the reference core and `make extracted` writes the netlist that the benches simulate. `.ci/run` installs what it needs, builds from source, runs `make test`, `make layout extracted`, then `signoff run` on each configuration in signoff/.
+Every target that runs a bench first builds what the bench needs (the generated netlists, the encoder's RTL, the core's layout and its extraction), so both commands work on a fresh clone with an empty HOME. `make lsb`, `make offset`, `make startup`, `make stability`, `make hysteresis` and `make agreement` run the other benches at tt (`CORNER=ss_cold` picks another corner). `make encoder` runs the encoder testbenches in Icarus and `make flow` takes the encoder through the stock OpenROAD flow into build/flow. Three targets stay outside CI: `make linearity` runs the model alone on a sine histogram and writes doc/linearity.md, `make plots` draws the datasheet's curves from the run folders of a signoff run (matplotlib, installed with `python3 -m pip install matplotlib`), and `make stress` reports the largest device voltages at ff_hot into doc/stress.md. `make crossings` runs the short benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about two CPU hours). `make layout` draws the reference core and `make extracted` writes the netlist that the benches simulate. `.ci/run` installs what it needs, builds from source, runs `make test`, `make layout extracted`, then `signoff run` on each configuration in signoff/.
 
 ## Sign-off
 

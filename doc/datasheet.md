@@ -4,7 +4,7 @@ Ravik is a 4-bit window flash ADC for a digital buck controller on IHP SG13G2. I
 
 The LSB is the controller's loop gain, so we take it from a resistor-compensated current reference and not from a PTAT bias. A Banba-type core forces I = V_BE/R_b + dV_BE/R_2 through two branches, and a copy of I flows through a floating rppd ladder centred on vset. The LSB is then k (R_seg/R_b)(V_BE + (R_b/R_2) dV_BE). Every resistor is built from one rppd unit, so only resistor ratios and the bandgap sum remain, and R_b/R_2 flattens that sum over temperature.
 
-These are engineering notes on the present cut. Each figure names the run that made it and its source: the extracted reference core with the other blocks as schematics ("extracted core"), the schematic alone, or the real-number model. "CI" is the signoff run of signoff/ravik.toml that .ci/run made on a clean clone of commit aa112b9 (8 cores, empty HOME).
+These are engineering notes on the present cut. Each figure names the run that made it and its source: the extracted reference core with the other blocks as schematics ("extracted core"), the schematic alone, or the real-number model. "CI" is the signoff run of signoff/ravik.toml that .ci/run made on a clean clone of commit 49f8fc9 (8 cores, empty HOME, 1,895 s of wall time and 228.9 CPU-minutes of user time).
 
 ## Block diagram
 
@@ -70,12 +70,12 @@ Rows of the specification, from CI unless another run is named:
 | transitions_tt | 0.5 LSB | 0.125 LSB | tt, both ranges and setpoints | extracted core (ramp) |
 | transitions | 0.5 LSB | 0.25 LSB | ss_cold, range low, vset 0.85 V | extracted core (ramp) |
 | transitions_200msps (stretch) | 0.5 LSB | 0.25 LSB | every corner, 200 MS/s | extracted core (ramp) |
-| power | 3.0 mW | 1.23 mW | tt, range high, vset 0.95 V | extracted core (ramp; the encoder runs in Icarus and is not counted) |
+| power | 3.0 mW | 1.145 mW | tt, range high, vset 0.95 V | extracted core (ramp; the encoder runs in Icarus and is not counted) |
 | offset_sigma | 2.5 mV | 1.69 mV | tt, vcm 1.10 V, 30 samples | schematic (offset) |
 | lsb_accuracy | 5% | 0.83% | ss_cold, range low, vset 0.95 V | extracted core (lsb) |
 | lsb_drift | 200 ppm/C | 20.5 ppm/C | tt, range low, vset 0.95 V | extracted core (lsb) |
 | lsb_drift_stretch (stretch) | 100 ppm/C | 20.5 ppm/C | tt | extracted core (lsb) |
-| startup | 1 us | 0.016 us | ss_cold, range low | extracted core (startup) |
+| startup | 1 us | 0.012 us | ss_cold, range low | extracted core (startup) |
 | phase_margin | 55 deg | 57.5 deg | ff_hot, 125 C, range low | extracted core (stability) |
 | model_agreement | 0.25 LSB | 0.125 LSB | ss_cold range low and ff_hot, both ranges; 0 at tt and at ss_cold range high | model against the extracted core (agreement) |
 | encoder_failures | 0 | 0 | 8,276 checks | RTL in Icarus (encoder) |
@@ -90,18 +90,18 @@ The project's own rows:
 
 | Row | Limit | Worst figure | Corner and point | Source |
 |---|---|---|---|---|
-| vdda_off_vset_current | 1 uA | 0.027 uA | tt | extracted core (vdda_off) |
+| vdda_off_vset_current | 1 uA | 0.029 uA | tt | extracted core (vdda_off) |
 | vdda_off_outputs | 0.5 | 0 | tt | extracted core (vdda_off) |
 | ramp_peak_tap, dip_peak_tap, step_peak_tap | 1.32 V | 1.058 V | ss_cold, range high | extracted core (startup) |
 | ramp_ready_early, step_ready_early | 0 us | 0 us | every corner | extracted core (startup) |
 | dip_ready_early | 0 us | 0.15 us, missed | ff_hot, range high | extracted core (startup) |
 | offset_up_start, offset_down_start | -5 to 5% | not measured | the bench cannot plant the OTA offset in the extracted core; -4.58% and +4.58% on the schematic | extracted core (startup_offset) |
-| startup_mismatch | -5 to 5%, every sample | 5.39%, missed | tt sample 26, 3 of 60 outside | extracted core (startup_mc) |
+| startup_mismatch | -5 to 5%, every sample | 5.73%, missed | tt sample 28, 2 of 60 outside (-4.96% the lowest) | extracted core (startup_mc) |
 | offset_mean | -1 to 1 mV | 0.33 mV | tt, vcm 1.10 V | schematic (offset) |
 | offset_sigma_corners | 2.5 mV | 2.38 mV | ff_hot, vcm 1.10 V | schematic (offset) |
 | decision_time | 1.5 ns | 0.87 ns | ff_hot, every sample | schematic (offset) |
-| lsb_mismatch_high | 5% | 7.84%, missed | tt, range low, mean plus 3 sigma of 30 samples | extracted core (lsb) |
-| lsb_mismatch_low | -5% | -7.58%, missed | tt, range high, mean minus 3 sigma | extracted core (lsb) |
+| lsb_mismatch_high | 5% | 8.79%, missed | tt, range low, mean plus 3 sigma of 30 samples | extracted core (lsb) |
+| lsb_mismatch_low | -5% | -8.73%, missed | tt, range high, mean minus 3 sigma | extracted core (lsb) |
 | hysteresis | -1 to 1 mV | 0.12 mV | all corners, vcm 0.68 and 1.10 V | schematic (hysteresis) |
 | kick_residual_t1 | 0.1 LSB | 0.112 LSB, missed | ff_hot, vcm 1.10 V | schematic (kick) |
 | kick_residual_t15 | 0.1 LSB | 0.085 LSB | ff_hot, vcm 1.10 V | schematic (kick) |
@@ -110,17 +110,19 @@ The planted faults are each caught in CI: mirror_half_to_dummy by lsb_accuracy (
 
 ## Power
 
-The power at tt, range high, vset 0.95 V, 100 MS/s, averaged over 40 clocked cycles of the ramp, with a 0 V source in each block's supply (the CI ramp deck with those sources added, run by hand, extracted core). The encoder's figure is the flow's (typical library, default activity).
+The power row is the ramp's average from vdd and vdda over its 128 clocked samples: 1.145 mW at tt, range high, vset 0.95 V (ramp, CI, extracted core). The split below comes from the CI ramp deck with a 0 V source in each block's supply, run by hand on commit d1ddeca at the same point (extracted core, 1.145 mW in all), and the encoder's figure is the flow's (typical library, default activity).
 
 | Supply | Block | Current | Power |
 |---|---|---|---|
-| vdda, 3.3 V | reference core | 69.8 uA | 0.230 mW |
-| vdda, 3.3 V | mirrors and ladder | 101.3 uA | 0.334 mW |
-| vdd, 1.2 V | fifteen comparators | 471.1 uA | 0.565 mW |
-| vdd, 1.2 V | clock buffer | 54.0 uA | 0.065 mW |
-| vdd, 1.2 V | mirror's preamp bias and level shifters | 30.5 uA | 0.037 mW |
+| vdda, 3.3 V | reference core | 64.0 uA | 0.211 mW |
+| vdda, 3.3 V | mirrors, ladder and level shifter | 91.5 uA | 0.302 mW |
+| vdd, 1.2 V | fifteen comparators | 471 uA | 0.565 mW |
+| vdd, 1.2 V | clock buffer | 54 uA | 0.065 mW |
+| vdd, 1.2 V | mirror's ready down-shifter and range input | 0.6 uA | 0.001 mW |
 | vdd, 1.2 V | encoder | | 0.251 mW |
-| | total | | 1.48 mW (1.23 mW without the encoder, the power row) |
+| | total | | 1.40 mW (1.14 mW without the encoder) |
+
+The plan budgets 1.2 mW with the encoder, and the whole stays within the 3.0 mW row. The comparators take 0.57 mW against the plan's 0.35 mW and the core 0.21 mW against 0.15 mW, so the budget is listed open in signoff/pending (power_budget). Three currents that flowed in operation for nothing were cut (design notes): the ready down-shifter's lv pull-up (30.5 uA from vdd, now 0.6 uA), the range leaker (10.3 uA from vdda in range high, now none) and the start-up's X pull-up (5.8 uA from vdda, now none).
 
 ## Encoder through the stock flow
 
@@ -160,12 +162,12 @@ The reference core as drawn by layout/ravik_refcore.py, 232 by 225 um.
 
 ## Known limits
 
-- **LSB spread over mismatch.** The LSB is used untrimmed. Over 30 samples at tt it spreads to 7.84% and -7.58% at three sigma on the extracted core (rows lsb_mismatch_high and lsb_mismatch_low), and 3 of 60 start-up samples end just outside 5% (startup_mismatch). The bipolars, resistors, OTA and branch sources share the spread, and three cuts tried so far either missed or broke another row (design notes).
+- **LSB spread over mismatch.** The LSB is used untrimmed. Over 30 samples at tt it spreads to 8.79% and -8.73% at three sigma on the extracted core (rows lsb_mismatch_high and lsb_mismatch_low), and 2 of 60 start-up samples end outside 5%, at 5.73% at worst (startup_mismatch). The bipolars, resistors, OTA and branch sources share the spread, and three cuts tried so far either missed or broke another row (design notes).
 - **ready during a fast supply dip.** ready_d stays high for up to 0.15 us while the LSB is outside 5% as vdda falls 2.1 V in 0.1 us (dip_ready_early), and a 0.6 V step of vdda within its range moves the LSB by 22% for 0.26 us with ready high. The LSB follows the slew of vdda within nanoseconds, before a level detector could act.
 - **OTA offset starts.** offset_up_start and offset_down_start are not measured on the extracted core, because the bench plants the offset on the schematic's input device. Both hold on the schematic (-4.58% and +4.58%).
 - **Comparator at vcm 1.10 V with vdd at 1.08 V and 125 C.** The preamp pair is in triode and the offset sigma is 6.54 mV at ff and 3.10 mV at ss (crossings).
 - **Kick on t1 at ff_hot.** 0.112 LSB is left at the next edge against the plan's 0.1 LSB, the same after either decision.
 - **hv gate voltage.** hv gates reach 3.61 V with vdda at 3.6 V, above the 3.3 V maximum of the SG13G2 Process Specification (doc/stress.md).
-- **CI time.** CI takes 56 minutes on 8 cores, set by the 18 ramp runs and the 6 transistor ramps of the agreement bench (10 to 14 minutes each beside the other runs), over the plan's 45 minutes.
+- **CI time.** CI took 1,895 s (31.6 minutes) and 228.9 CPU-minutes of user time on 8 cores, where the same decks took 1,353 s and 161.8 CPU-minutes on the earlier, faster machine of the CI of commit c934529. On this machine the plan's 30 minutes on 8 cores, its 200 CPU-minutes and 6 CPU-minutes a ramp at ss_cold are missed, and two cores would need at least 115 minutes against CI's 120 (ramp_cpu_budget).
 
-The remaining open items (the race of the pass devices when ready_a falls, ready high on a slow ramp with 5 mV of OTA offset, the startup row with vdda ending at 3.6 V, and one start-up crossing without a figure) are in signoff/pending with their figures and reasons, which CI prints.
+The remaining open items (the race of the pass devices when ready_a falls, ready high on a slow ramp with 5 mV of OTA offset, one start-up crossing without a figure, and the plan's budgets for power, core area and CI's CPU time) are in signoff/pending with their figures and reasons, which CI prints.
