@@ -48,7 +48,7 @@ xladder top bot vset t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 ravik_
 .nodeset v(xmirror.k2)={(vdda-1.21)*(1-range)+(vset-0.18)*range} v(xmirror.dk)={vdda-0.9*(1-range)}
 .nodeset v(xmirror.rh)={range*vdda} v(xmirror.rhb)={(1-range)*vdda} v(xmirror.rangeb)={(1-range)*vdd}
 .nodeset v(xmirror.vdn)=0 v(xmirror.rpb)=0 v(xmirror.rp)={vdda} v(xmirror.rpl)=0
-.nodeset v(xmirror.ready_h)={vdda} v(xmirror.yd)=0 v(xmirror.ps)=0 v(xmirror.pk)={vdda}
+.nodeset v(xmirror.ready_h)={vdda} v(xmirror.yd)=0 v(xmirror.ydn)=0 v(xmirror.ps)=0 v(xmirror.pk)={vdda}
 .option itl1=500 itl2=1000
 
 * The preamp-bias copy in the mirror has a branch's fingers and units, and stays a schematic

@@ -60,7 +60,7 @@ iprobe 0 vg dc 0 ac 0
 .nodeset v(xfront.xmirror.rh)={range*vdda} v(xfront.xmirror.rhb)={(1-range)*vdda}
 + v(xfront.xmirror.rangeb)={(1-range)*vdd}
 .nodeset v(xfront.xmirror.vdn)=0 v(xfront.xmirror.rpb)=0 v(xfront.xmirror.rp)={vdda} v(xfront.xmirror.rpl)=0
-.nodeset v(xfront.xmirror.ready_h)={vdda} v(xfront.xmirror.yd)=0 v(xfront.xmirror.ps)=0
+.nodeset v(xfront.xmirror.ready_h)={vdda} v(xfront.xmirror.yd)=0 v(xfront.xmirror.ydn)=0 v(xfront.xmirror.ps)=0
 + v(xfront.xmirror.pk)={vdda}
 * Every comparator is in reset with the clock low: its latch nodes sit at vdd, its tail floats
 * one threshold below the preamp outputs, and its SR latch is set to hold a low q, so that Newton

@@ -22,7 +22,8 @@ set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS READY
-# ready_d comes from the reference without a clock and only enters the two-stage
-# synchroniser, so it keeps a one-period bound and no hold check.
+# ready_d comes from the reference without a clock and only clears the two synchroniser
+# stages, so it keeps a one-period bound and no hold or removal check. The clear that the
+# second stage gives the count, ready and the output bank is timed from clk (timing.tcl).
 set_max_delay -ignore_clock_latency $clk_period -from [get_ports ready_d]
 set_false_path -hold -from [get_ports ready_d]

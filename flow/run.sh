@@ -77,6 +77,19 @@ read -r setup hold < <(awk '
 [ "$setup" != none ] || fail "a slack is not a number: $slacks"
 echo "$slacks" | sed 's/^/flow: /'
 
+# The asynchronous clear pins and their recovery and removal slack at both corners; a corner
+# without a timed path to them fails, since the clear from ready_sync must be timed.
+asyncs=$(grep '^async ' "$work/timing.log") || true
+[ "$(wc -l <<< "$asyncs")" -eq 2 ] || fail "no recovery and removal line from one corner; see $work/timing.log"
+read -r pins recovery removal < <(awk '
+    $4 !~ /^[0-9]+$/ || $4 == 0 || $6 !~ /^-?[0-9.]+$/ || $8 !~ /^-?[0-9.]+$/ || $6 > 1000 || $8 > 1000 { bad = 1 }
+    NR == 1 || $4 < pins { pins = $4 }
+    NR == 1 || $6 < recovery { recovery = $6 }
+    NR == 1 || $8 < removal { removal = $8 }
+    END { if (bad) print "none none none"; else print pins, recovery, removal }' <<< "$asyncs")
+[ "$recovery" != none ] || fail "no timed recovery or removal check: $asyncs"
+echo "$asyncs" | sed 's/^/flow: /'
+
 # DATASHEET, TYPICAL CORNER AT 100 MHZ
 sta_run typical "$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" power.tcl
 awk '
@@ -91,3 +104,6 @@ awk '
 echo "violations = $(( route_count + antenna_nets + antenna_pins ))"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
+echo "async_pins = $pins"
+echo "recovery_slack_ns = $recovery"
+echo "removal_slack_ns = $removal"

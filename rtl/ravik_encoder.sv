@@ -89,35 +89,53 @@ module ravik_encoder (
     assign ones[3] = carry3(fours_a, fours_b, fours_c) | (fours_sum & fours_d);
 
     // READY SYNCHRONISER AND SETTLING COUNT
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
+    // ready_d low clears both synchroniser stages at once, and ready_sync low clears the
+    // settling count, ready and the output bank at once, so that no code sampled after the
+    // reference was lost is presented with ready high, with the clock running or stopped.
+    // The release goes through both stages: the first takes a constant one, so only the
+    // second feeds logic and the first has a whole period to settle when ready_d rises near
+    // an edge, and the count, ready and the bank leave their clear just after a rising edge,
+    // where the flow checks recovery and removal.
+    always_ff @(posedge clk or negedge ready_d) begin
+        if (!ready_d) begin
+            ready_meta <= 1'b0;
+            ready_sync <= 1'b0;
+        end else if (!rst_n) begin
             ready_meta <= 1'b0;
             ready_sync <= 1'b0;
         end else begin
-            ready_meta <= ready_d;
+            ready_meta <= 1'b1;
             ready_sync <= ready_meta;
         end
     end
 
-    always_ff @(posedge clk) begin
-        if (!rst_n || !ready_sync)
+    always_ff @(posedge clk or negedge ready_sync) begin
+        if (!ready_sync)
+            settle_count <= '0;
+        else if (!rst_n)
             settle_count <= '0;
         else if (settle_count != 4'd15)
             settle_count <= settle_count + 4'd1;
     end
 
-    // Ready is registered from its next state, which drops it on the same edge
-    // as the synchronised ready_d. The output bank is gated by the same term to
-    // avoid one cycle of stale code at either end of a ready pulse. The first
-    // synchroniser stage feeds no logic, so it has a whole period to settle.
+    // Ready is registered from its next state. The output bank is gated by the same term to
+    // avoid one cycle of stale code at either end of a ready pulse.
     assign ready_next = rst_n && ready_sync && settle_count == 4'd15;
 
-    always_ff @(posedge clk)
-        ready <= ready_next;
+    always_ff @(posedge clk or negedge ready_sync) begin
+        if (!ready_sync)
+            ready <= 1'b0;
+        else
+            ready <= ready_next;
+    end
 
     // OUTPUT BANK
-    always_ff @(posedge clk) begin
-        if (!ready_next) begin
+    always_ff @(posedge clk or negedge ready_sync) begin
+        if (!ready_sync) begin
+            code  <= 4'd0;
+            over  <= 1'b0;
+            under <= 1'b0;
+        end else if (!ready_next) begin
             code  <= 4'd0;
             over  <= 1'b0;
             under <= 1'b0;

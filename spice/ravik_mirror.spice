@@ -85,9 +85,13 @@ xdn nb nb vss vss sg13_lv_nmos w=4u l=2u ng=2     ; bias diode, the preamp tails
 
 * READY DOWN-SHIFTER
 * hv devices pull yd both ways, so only the weak pull-up draws current in operation. It holds
-* yd high, and ready_d low, while vdda is down.
-xnd yd ready_h vss vss sg13_hv_nmos w=1u l=0.5u
+* yd high, and ready_d low, while vdda is down. ready_d falls from ready_a itself, ahead of the
+* pass devices (R6): ready_a low opens yd's pull-down at once, and rpb, its first inverter,
+* pulls yd up while rp is still on its way down to where the pass devices let the ladder go.
+xnd yd ready_h ydn vss sg13_hv_nmos w=1u l=0.5u
+xnda ydn ready_a vss vss sg13_hv_nmos w=2u l=0.5u   ; in series with xnd, wider so the ready delay keeps its pull-down
 xnu vdd rpl yd vss sg13_hv_nmos w=1u l=0.5u        ; rpl is ready_h's complement, passes the full vdd
+xnub vdd rpb yd vss sg13_hv_nmos w=1u l=0.5u       ; rpb rises with ready_a's fall, before rp falls
 xpd yd vss vdd vdd sg13_lv_pmos w=0.15u l=10u       ; weak, about 0.6 uA
 xpo ready_d yd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xno ready_d yd vss vss sg13_lv_nmos w=0.5u l=0.13u

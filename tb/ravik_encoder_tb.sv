@@ -10,7 +10,8 @@ module ravik_encoder_tb;
     localparam int PHASES = 20;
     localparam int SAMPLES_FOR_READY = 16;   // second synchroniser stage and 15 counts of settling
     localparam int RISE_EDGES = 18;
-    localparam int FALL_EDGES = 3;
+    localparam int FALL_CYCLES = 3;          // vectors kept coming after ready_d falls
+    localparam realtime CLEAR_DELAY = 0.1;   // ready_d low clears ready and the outputs within this
     localparam int REPORTED_FAILURES = 20;
 
     logic        clk = 1'b0;
@@ -37,7 +38,9 @@ module ravik_encoder_tb;
         .ready   (ready)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    // The clock stops low while clk_running is low.
+    logic clk_running = 1'b1;
+    always #(PERIOD / 2) if (clk_running || clk) clk = ~clk;
 
     task automatic fail(input string what);
         failures++;
@@ -120,12 +123,17 @@ module ravik_encoder_tb;
     endtask
 
     // READY MODEL
-    // ready is high exactly when rst_n is high and the 16 rising edges before the last
-    // one sampled ready_d high out of reset. The last sample is still in the first
-    // synchroniser stage, which no logic reads. A change on the edge itself may be sampled either
-    // way, so one run counts such a sample as low and the other as high.
-    realtime edge_time = 0.0;
+    // ready_d low clears ready, the settling count and the output bank at once. ready is
+    // high exactly when rst_n is high and the 16 rising edges before the last one sampled
+    // ready_d high with no fall of ready_d since the first of them. The last sample is still
+    // in the first synchroniser stage, which no logic reads. A change on the edge itself may
+    // be sampled either way, so one run counts such a sample as low and the other as high;
+    // a fall on the edge clears the synchroniser either way.
+    realtime edge_time = -1.0;
+    realtime previous_edge_time = -1.0;
     realtime ready_d_changed = -1.0;
+    realtime ready_d_fell = -1.0;
+    realtime ready_d_rose = -1.0;
     logic    ready_d_before = 1'b0;
     int      run_sure = 0;
     int      run_maybe = 0;
@@ -136,13 +144,36 @@ module ravik_encoder_tb;
         ready_d_before = ready_d;
         ready_d = level;
         ready_d_changed = $realtime;
+        if (level) begin
+            ready_d_rose = $realtime;
+        end else begin
+            ready_d_fell = $realtime;
+            run_sure = 0;
+            run_maybe = 0;
+            settled_sure = 0;
+            settled_maybe = 0;
+        end
     endtask
+
+    // Every fall of ready_d clears ready, code and flags within CLEAR_DELAY, whether the
+    // clock runs or not.
+    always @(negedge ready_d) begin
+        #(CLEAR_DELAY);
+        checks++;
+        if (ready !== 1'b0 || code !== 4'd0 || over !== 1'b0 || under !== 1'b0)
+            fail($sformatf("ready %b code %b over %b under %b %0.2f ns after ready_d fell",
+                           ready, code, over, under, CLEAR_DELAY));
+    end
 
     task automatic check_outputs;
         logic [3:0] expected_bits;
         logic must_be_high;
         logic may_be_high;
 
+        // A fall of ready_d at this very instant has not reached the registers yet; the
+        // monitor checks that case CLEAR_DELAY later.
+        if (ready_d_fell == $realtime)
+            return;
         must_be_high = rst_n && settled_sure >= SAMPLES_FOR_READY;
         may_be_high = rst_n && settled_maybe >= SAMPLES_FOR_READY;
         checks++;
@@ -152,6 +183,14 @@ module ravik_encoder_tb;
             fail("ready high before ready_d has passed both synchroniser stages and 15 counts");
         else if (!ready && must_be_high)
             fail("ready still low after both synchroniser stages and 15 counts with ready_d high");
+
+        // The code presented now was sampled by the comparators on the edge before this
+        // one, so with ready high ready_d must have risen before that edge and not fallen since.
+        checks++;
+        if (ready === 1'b1 && !(ready_d === 1'b1 && ready_d_rose < previous_edge_time
+                                && ready_d_fell < previous_edge_time))
+            fail($sformatf("ready high on a sample taken at %0.2f ns, with ready_d rising at %0.2f ns and falling at %0.2f ns",
+                           previous_edge_time, ready_d_rose, ready_d_fell));
 
         checks++;
         expected_bits = expected_latched[3:0];
@@ -169,6 +208,14 @@ module ravik_encoder_tb;
         logic sure;
         logic maybe;
 
+        if (ready_d_fell >= edge_time) begin
+            // fell on this edge or after it: the synchroniser is cleared
+            settled_sure = 0;
+            settled_maybe = 0;
+            run_sure = 0;
+            run_maybe = 0;
+            return;
+        end
         if (ready_d_changed > edge_time) begin
             sure = ready_d_before;
             maybe = ready_d_before;
@@ -186,6 +233,7 @@ module ravik_encoder_tb;
     endtask
 
     always @(posedge clk) begin
+        previous_edge_time = edge_time;
         edge_time = $realtime;
         #(LOOK_DELAY);
         check_outputs();
@@ -193,16 +241,13 @@ module ravik_encoder_tb;
     end
 
     // READY SEQUENCES
-    // Changes ready_d at the given offset after a rising edge, keeps vectors coming, and
-    // counts rising edges until ready follows. An edge that coincides with the change
-    // counts as the first, and may sample either level.
+    // Changes ready_d at the given offset after a rising edge and keeps vectors coming. A
+    // fall must clear ready at once (the monitor above); for a rise the task counts rising
+    // edges until ready follows. An edge that coincides with the rise counts as the first,
+    // and may sample either level.
     task automatic ready_step(input logic level, input realtime offset, input int cycles);
         int edges;
-        int fewest;
-        int most;
 
-        fewest = level ? RISE_EDGES : FALL_EDGES;
-        most = (offset == 0.0) ? fewest + 1 : fewest;
         fork
             apply_random(cycles);
             begin
@@ -210,18 +255,40 @@ module ravik_encoder_tb;
                 if (offset > 0.0)
                     #(offset);
                 set_ready_d(level);
-                edges = (offset == 0.0) ? 1 : 0;
-                do begin
-                    @(posedge clk);
-                    edges++;
-                    #(LOOK_DELAY + 0.1);
-                end while (ready !== level && edges < 2 * RISE_EDGES);
-                checks++;
-                if (edges < fewest || edges > most)
-                    fail($sformatf("ready reached %b on edge %0d after ready_d at offset %0.2f ns, expected %0d to %0d",
-                                   level, edges, offset, fewest, most));
+                if (!level) begin
+                    #(CLEAR_DELAY + 0.01);
+                    checks++;
+                    if (ready !== 1'b0)
+                        fail($sformatf("ready still high after ready_d fell at offset %0.2f ns", offset));
+                end else begin
+                    edges = (offset == 0.0) ? 1 : 0;
+                    do begin
+                        @(posedge clk);
+                        edges++;
+                        #(LOOK_DELAY + 0.1);
+                    end while (ready !== 1'b1 && edges < 2 * RISE_EDGES);
+                    checks++;
+                    if (edges < RISE_EDGES || edges > ((offset == 0.0) ? RISE_EDGES + 1 : RISE_EDGES))
+                        fail($sformatf("ready rose on edge %0d after ready_d at offset %0.2f ns, expected %0d",
+                                       edges, offset, RISE_EDGES));
+                end
             end
         join
+    endtask
+
+    // Stops the clock low, drops ready_d while it is stopped, and starts it again.
+    task automatic ready_fall_clock_stopped(input realtime stopped);
+        @(posedge clk);
+        #(DRIVE_DELAY);
+        clk_running = 1'b0;
+        @(negedge clk);
+        #(stopped / 2);
+        set_ready_d(1'b0);
+        #(stopped / 2);
+        checks++;
+        if (ready !== 1'b0 || code !== 4'd0 || over !== 1'b0 || under !== 1'b0)
+            fail("ready or an output still high with the clock stopped and ready_d low");
+        clk_running = 1'b1;
     endtask
 
     task automatic reset_in_run(input int low_cycles);
@@ -307,7 +374,7 @@ module ravik_encoder_tb;
 
         // ready_d at every phase of clk
         for (int phase = 0; phase < PHASES; phase++) begin
-            ready_step(1'b0, phase * PERIOD / PHASES, FALL_EDGES + 4);
+            ready_step(1'b0, phase * PERIOD / PHASES, FALL_CYCLES + 4);
             ready_step(1'b1, phase * PERIOD / PHASES, RISE_EDGES + 4);
         end
 
@@ -323,7 +390,7 @@ module ravik_encoder_tb;
                 set_ready_d(1'b1);
             end
         join
-        ready_step(1'b0, 4.4, FALL_EDGES + 4);
+        ready_step(1'b0, 4.4, FALL_CYCLES + 4);
         fork
             apply_random(RISE_EDGES + 10);
             begin
@@ -338,6 +405,22 @@ module ravik_encoder_tb;
             end
         join
         ready_step(1'b1, 8.8, RISE_EDGES + 4);
+
+        // a low pulse of ready_d between two edges restarts the settling
+        fork
+            apply_random(RISE_EDGES + 8);
+            begin
+                @(posedge clk);
+                #2.0;
+                set_ready_d(1'b0);
+                #3.0;
+                set_ready_d(1'b1);
+            end
+        join
+
+        // ready_d falls while the clock is stopped, and ready comes back after it
+        ready_fall_clock_stopped(200.0);
+        ready_step(1'b1, 6.1, RISE_EDGES + 4);
 
         // rst_n in the middle of a run
         reset_in_run(1);

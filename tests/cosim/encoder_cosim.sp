@@ -34,10 +34,12 @@ aout [ready_o under_o over_o code3_o code2_o code1_o code0_o] [ready under over 
 tran 100p 660n
 
 * CHECKS
-* Each output word packs {ready, under, over, code} and is read 1 ns before a rising edge.
+* Each output word packs {ready, under, over, code} and is read 1 ns before a rising edge,
+* but for one read 2 ns after ready_d falls between two edges, which must find ready and the
+* outputs cleared without an edge.
 let word = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(over) + 32*v(under) + 64*v(ready)) / vdd
-compose times values 209n 219n 289n 389n 489n 589n 639n 649n
-compose expected values 0 68 68 76 104 87 87 0
+compose times values 209n 219n 289n 389n 489n 589n 614n 649n
+compose expected values 0 68 68 76 104 87 0 0
 let failures = 0
 let index = 0
 while index < length(times)

@@ -158,6 +158,8 @@ Each design failure met while building the first cut, with its cause and the fix
 
 ## Encoder testbench
 
+- **ready_d fell some 2 ns after the pass devices let the ladder go (R6).** ready_d came from ready_h through the down-shifter, and ready_h fell only after rp had fallen far enough for rpl to rise, which is below the level where the pass devices stop carrying the mirror current. The down-shifter's pull-down now has an hv NMOS gated by ready_a in series (xnda), and an hv NMOS gated by rpb pulls yd up (xnub), so ready_d falls about 0.4 ns after ready_a while the LSB leaves 5% about 1 ns after it. With ready_a cut in 100 ps, the previous mirror kept ready_d high for 1.62 to 1.93 ns with the LSB outside 5%, and the new one for none (ready_fall, tt, ss_cold and ff_hot, extracted core).
+- **A code sampled after the reference was lost could be presented with ready high.** ready_d reached the output bank only through the two synchroniser stages, so after a fall of ready_d between two edges the sample of the next edge, taken on a ladder that the pass devices had already let go, was registered one edge later while ready still read the synchroniser's old high, and with the clock stopped ready could not fall. ready_d now clears both stages asynchronously, and the second stage clears the count, ready and the bank, released just after a rising edge. The testbench checks at every edge with ready high that ready_d had been high since before the sampling edge, and a monitor checks that every fall clears the outputs within 0.1 ns; on the previous RTL it finds 159 failures, 48 of them such codes.
 - **A compile failure of the reset test still printed its figure.** The script read the figures from logs that an earlier run had left in the same folder. It now deletes each top's image and log before compiling, so a top that fails to build or run gives no figure and the script exits non-zero.
 - **Icarus 13 stops at array parameters** (packed or unpacked, "sorry: ... not supported yet"). The reset test's schedules are therefore scalar parameters of one lane module, instantiated four times.
 
