@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. The reference core is now drawn, and every bench that instantiates it (ramp, lsb, startup, startup_mc, stability, vdda_off) simulates its extracted netlist in CI; the comparators, mirror, ladder and clock buffer are still schematics. Figures from an earlier schematic run say so, and the model's figures name the model. R10 to R14 were found while the model, the encoder testbench and the flow were built, and R15 and R16 while the run cost of CI was cut. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. The reference core is now drawn, and every bench that instantiates it (ramp, lsb, startup, startup_mc, stability, vdda_off) simulates its extracted netlist in CI; the comparators, mirror, ladder and clock buffer are still schematics. Figures from an earlier schematic run say so, and the model's figures name the model. R10 to R14 were found while the model, the encoder testbench and the flow were built, R15 and R16 while the run cost of CI was cut, and R17 in a review of the encoder's RTL. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Tian's double injection at vg with the operating point and loads in place.
      - stability bench, phase_margin row, both ranges and three temperatures
-     - 57.5 deg worst on the extracted core (ff_hot, 125 C); 62.6 to 65.5 deg at tt and 66.7 to 70.5 deg at ss_cold (stability, CI). The schematic gave 61.1 deg, so extraction costs about 3.6 deg at ff_hot. The planted nulling-resistor fault, drawn and netlisted alike, gives 37.3 to 53.0 deg over the 18 points, 37.3 deg at ff_hot, -40 C (stability under the fault, CI).
+     - 57.5 deg worst on the extracted core (ff_hot, 125 C); 62.6 to 65.5 deg at tt and 66.7 to 70.5 deg at ss_cold (stability, CI). The schematic gave 61.1 deg, so extraction costs about 3.6 deg at ff_hot. The planted nulling-resistor fault, drawn and netlisted alike, gives 37.3 to 50.2 deg over the 18 points, 37.3 deg at ff_hot, -40 C (stability under the fault, CI).
    * - DR5
      - At ss_cold with vset 0.95 V and range high, t15 and the ramp end lie above vdd.
      - serious
@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - 128 samples, a search inside one run, faults aimed at short benches (lsb and stability). The ramp holds the clock low for 3 us while the reference starts and reads its first sample 20 cycles later. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when the d_cosim encoder is present, and run on KLU at reltol 5e-4 with the configuration's gear integration. The ladder segments are single kit devices with m, and the strings that set no ratio (start-up sense and delay, the mirror's parks and dummies) are one bent rppd each. The offset search interpolates instead of halving. .ci/run prints its wall time, user CPU and core count.
      - CPU time of one ramp at tt and ss_cold; CI's wall time and user CPU
-     - On the machine of the CI of commit c934529 the whole CI took 1,353 s and 161.8 CPU-minutes on 8 cores, where the CI of 64e2fe3 had taken 3,708 s and 412 CPU-minutes, and one ramp at 100 MS/s 223 to 257 s of CPU. The machine of the CI of 49f8fc9 runs the same decks about 1.5 times slower (the agreement bench's own CPU figure, 261 to 284 s a point there, 401 to 436 s here); CI took 1,895 s and 228.9 CPU-minutes on 8 cores there, and a ramp at ss_cold 363 s alone. That is inside CI's 120 minutes on 8 cores but over the plan's 30 minutes, its 200 CPU-minutes and the ramp's 6 minutes on that machine; listed open in signoff/pending (ramp_cpu_budget). Trapezoidal integration, a cap on the time step and reltol 1e-3 were measured and left out, since each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp (design notes).
+     - On the machine of the CI of commit c934529 the whole CI took 1,353 s and 161.8 CPU-minutes on 8 cores, where the CI of 64e2fe3 had taken 3,708 s and 412 CPU-minutes, and one ramp at 100 MS/s 223 to 257 s of CPU. The machine of the CIs of 49f8fc9 and 68443d9 runs the same decks 1.2 to 1.5 times slower, and its speed varies from run to run (the agreement bench's own CPU figure, 261 to 284 s a point there, 401 to 436 s and 316 to 347 s here); CI took 1,895 s and 228.9 CPU-minutes, and then 1,793 s and 214.4 CPU-minutes, on 8 cores there, and a ramp at ss_cold 363 s alone. That is inside CI's 120 minutes and, in the later run, the plan's 30 minutes on 8 cores, but over its 200 CPU-minutes and the ramp's 6 minutes on that machine; listed open in signoff/pending (ramp_cpu_budget). Trapezoidal integration, a cap on the time step and reltol 1e-3 were measured and left out, since each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp (design notes).
    * - DR7
      - V_BE and the zero-TC ratio taken from the wrong device.
      - serious
@@ -90,13 +90,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - M_n senses S = I R_b against its threshold, which lies above the V_BE onset at every temperature, so M_s injects until the bipolars conduct.
      - startup bench, starts with 5 mV of OTA offset either way (rows offset_up_start and offset_down_start)
-     - Near half current both branches are equal resistors, so the OTA offset sets a second operating point there, and a stronger M_s only moves the margin. About 0.15 uA into A until ready_a now holds A' some 10 mV above B' there. Both offset starts are met at every corner on the schematic, -4.58% to +4.58% (startup_offset, schematic run of an earlier CI); the bench cannot plant the offset in the extracted core. Over 30 mismatch samples at tt and at ss_cold every start reaches regulation; 2 of the 60 end outside 5% (5.73% at worst, tt), which is the LSB spread of R9 (row startup_mismatch, CI). Both offset starts are measured on the schematic only (R3, offset_up_start and offset_down_start).
+     - Near half current both branches are equal resistors, so the OTA offset sets a second operating point there, and a stronger M_s only moves the margin. About 0.15 uA into A until ready_a now holds A' some 10 mV above B' there. Both offset starts are met at every corner on the schematic, -4.58% to +4.58% (startup_offset, schematic run of an earlier CI); the bench cannot plant the offset in the extracted core. Over 30 mismatch samples at tt and at ss_cold every start reaches regulation; 2 of the 60 end outside 5% (5.47% at worst, tt), which is the LSB spread of R9 (row startup_mismatch, CI). Both offset starts are measured on the schematic only (R3, offset_up_start and offset_down_start).
    * - R2
      - ready goes high, and stays high, while vdda is too low for a correct LSB.
      - serious
      - ready_a needs the loop in regulation (vg above about 0.7 V) as well as the current, is cleared at once when either is lost, and ready_d waits for the pass gates.
      - startup bench, time that ready_d is high while the LSB is outside 5% (rows *_ready_early)
-     - 0 us on the ramp from zero and after a step to full vdda at every corner (startup, CI). 0.06 to 0.12 us on the falling edge of the dip (0.12 us at ff_hot), listed open. The LSB leaves 5% within a few nanoseconds of the fall, before any level detector could act (see R4).
+     - 0 us on the ramp from zero and after a step to full vdda at every corner (startup, CI). On the extracted core 0.070 to 0.145 us on the falling edge of the dip (0.145 us at ff_hot, range high; startup, CI), listed open. The LSB leaves 5% within a few nanoseconds of the fall, before any level detector could act (see R4).
    * - R3
      - Rows held on the extracted core are judged in the schematic configuration.
      - serious
@@ -118,9 +118,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R6
      - When ready_a falls, the pass devices open about 2 ns before ready_d falls, because ready_d goes through rpl, ready_h and the down-shifter, so one sample at 100 MS/s can be taken with the LSB wrong.
      - moderate
-     - None yet. ready_d must fall from ready_a directly, ahead of the pass devices.
-     - review deck that pulls ready_a low in pulses; slow brown-out
-     - Open: 2.2 to 2.7 ns of ready_d high with the LSB off by 97% (review deck, tt and ss_cold). Listed in signoff/pending (ready_fall_race).
+     - ready_d falls from ready_a itself: ready_a low opens the down-shifter's pull-down (xnda in series with xnd) and rpb, ready_a's first inverter, pulls yd up (xnub) while rp is still falling towards the level where the pass devices let the ladder go. The encoder also clears ready and its output bank at once when ready_d falls (R17).
+     - ready_fall bench: ready_a cut in 100 ps with the reference running (rows ready_fall_early and ready_fall_lead)
+     - ready_d now falls 0.55 to 0.83 ns before the LSB leaves 5%, and is never high with the LSB outside it (ready_fall, tt, ss_cold and ff_hot, CI, extracted core). The same bench on the previous mirror gives 1.62 to 1.93 ns of ready_d high with the LSB outside 5% (ready_fall on the previous mirror, by hand), where the review deck gave 2.2 to 2.7 ns on an earlier cut.
    * - R7
      - At ss, -40 C, bcs passives, vdda 3.6 V and vdd 1.32 V in the 10 mV range, the offset_down case of the startup bench stops with a time step too small at node vset, so the bench gives no figure there.
      - minor
@@ -132,13 +132,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - The whole Newton solution turned NaN at one exact sequence of steps, and vset was only the first node not held by a source. The start-up benches now carry the top level's wire loads (vset, top, bot, taps, vc, nb, vfb), which moves every converged figure by under 0.002 points. The device that returned the NaN is not known.
      - startup_mc bench, 30 samples at tt and at ss_cold (row startup_mismatch)
-     - On the schematic every run converged and every sample ended within 5%, worst 4.57% (ss_cold sample 6; startup_mc, convergence runs); a second draw at ss_cold (seed 2) gave one sample at +7.01%, which is the LSB spread of R9 rather than a failed start. On the extracted core the operating point with vdda at 0 V later lost 14 of the 30 samples at ss_cold (CI of commit c934529), so the deck now starts its transient from every node at 0 V (uic): all 60 samples give a figure, 2 end outside 5% (5.73% at tt sample 28, -4.96% the lowest; startup_mc, CI).
+     - On the schematic every run converged and every sample ended within 5%, worst 4.57% (ss_cold sample 6; startup_mc, convergence runs); a second draw at ss_cold (seed 2) gave one sample at +7.01%, which is the LSB spread of R9 rather than a failed start. On the extracted core the operating point with vdda at 0 V later lost 14 of the 30 samples at ss_cold (CI of commit c934529), so the deck now starts its transient from every node at 0 V (uic): all 60 samples give a figure, 2 end outside 5% (5.47% at tt sample 28, -4.97% the lowest; startup_mc, CI).
    * - R9
      - The LSB is used untrimmed, and over 30 mismatch samples at tt it spreads by 1.85% sigma (range low), so three sigma is about 6.3% against 5%. The bipolars (the kit gives each npn13G2 about 10% area mismatch whatever its size), the resistors, the OTA and the branch sources all take part.
      - serious
      - None in the design yet. Three cuts were tried (design notes): four and six copies of each branch, and Q1:Q2 as 4:32 with resistor units of four times the area. The best gave 4.03% and -4.45% in range low, but moved a start with OTA offset out of 5% and gave the core a unit of another shape than the ladder's.
      - lsb bench, rows lsb_mismatch_high and lsb_mismatch_low, 30 samples at tt, both ranges
-     - Open: 8.79% (range low) and -8.73% (range high) at three sigma on the extracted core, whose mismatch is drawn finger by finger (lsb, 30 samples, tt, CI); 6.63% and -6.69% on the schematic. The earlier CI of commit aa112b9 gave 7.84% and -7.58%; the bent devices renumbered the netlist and so changed the draws, and with the completed node set all 60 samples reach their first point by Newton. The same spread puts 2 of 60 start-up samples outside 5% (startup_mismatch, 5.73%). Listed in signoff/pending.
+     - Open: 8.75% (range low) and -8.75% (range high) at three sigma on the extracted core, whose mismatch is drawn finger by finger (lsb, 30 samples, tt, CI); 6.63% and -6.69% on the schematic. The earlier CI of commit aa112b9 gave 7.84% and -7.58%; the bent devices renumbered the netlist and so changed the draws, and with the completed node set all 60 samples reach their first point by Newton. The same spread puts 2 of 60 start-up samples outside 5% (startup_mismatch, 5.47%). Each change of the netlist redraws the samples (8.79% and -8.73% in the CI of 49f8fc9, before the ready down-shifter gained two devices). Listed in signoff/pending.
    * - R10
      - The comparator's preamp settles with a time constant of about 6 ns (33 kohm loads, 150 fF hold capacitors), so a step of vfb in the cycle before moves the threshold.
      - moderate
@@ -150,11 +150,11 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - Flags from the thermometer itself, the majority ahead of the falling-edge bank, and a carry-save count, with the same codes, flags and ready in the encoder testbench.
      - flow bench (rows flow_violations, flow_setup_slack, flow_hold_slack)
-     - Setup +0.22 ns at the slow corner and hold +0.12 ns at the fast corner with a 5% derate, no violation (flow/run.sh, CI).
+     - Setup +0.11 ns at the slow corner and hold +0.17 ns at the fast corner with a 5% derate, no violation (flow/run.sh, CI; +0.22 and +0.12 ns before the asynchronous clear of R17).
    * - R12
      - The first stage of the ready synchroniser fed the ready and output-bank logic, so a metastable value had less than a period to settle when ready_d fell.
      - moderate
-     - Only the second stage feeds logic; ready now falls on the third edge after ready_d instead of the second.
+     - Only the second stage feeds logic. Since R17, ready_d low clears both stages at once and the first stage takes a constant one, so the release still settles for a whole period in the first stage.
      - encoder testbench, ready_d changed at 20 phases of clk
      - 0 failures (encoder, CI).
    * - R13
@@ -180,4 +180,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The node set covers the comparators' latch, tail and preamp nodes and follows the corner's temperature, and the bench runs on KLU.
      - stability bench (row phase_margin) and the fault null_resistor_short
-     - Every point gives a figure with and without the fault. In CI 14 of the 18 points converge by Newton, and the four at 125 C at tt and ss_cold by source stepping (two) and the transient fallback (two); their margins lie within 0.05 deg of the other range at the same point (stability, CI). The planted fault gives 37.3 to 53.0 deg at all 18 points (faults, CI of commit c934529).
+     - Every point gives a figure with and without the fault. In CI 14 of the 18 points converge by Newton, and the four at 125 C at tt and ss_cold by source stepping (two) and the transient fallback (two); their margins lie within 0.05 deg of the other range at the same point (stability, CI). The planted fault gives 37.3 to 50.2 deg at all 18 points (faults, CI).
+   * - R17
+     - ready_d passed two flip-flops before it gated the output bank. If ready_d fell between two edges E0 and E1, the comparators sampled dead taps at E1 (the pass devices open about 2 ns before ready_d falls, R6), and that sample was registered at E2 while ready still followed the synchroniser's high from E1, so one code taken on a collapsed ladder was presented with ready high for a whole period. With the clock stopped, ready could not fall at all.
+     - serious
+     - ready_d low clears both synchroniser stages at once, and the second stage clears the settling count, ready and the output bank at once; the release goes through both stages and is timed by the flow's recovery and removal checks.
+     - encoder testbench: at every check with ready high, the code was sampled on the edge before with ready_d high since before it; a monitor that every fall of ready_d clears ready, code and flags within 0.1 ns; ready_d changed at 20 phases of clk, a low pulse between two edges, and a fall with the clock stopped; the d_cosim deck reads the outputs 2 ns after ready_d falls between edges; flow rows flow_recovery_slack and flow_removal_slack
+     - 0 failures in 12,098 checks; the same testbench finds 159 failures on the encoder before the change (encoder testbench on the previous RTL, by hand), 48 of them codes presented with ready high on a sample taken after ready_d fell, and 1 a ready that stays high with the clock stopped. Recovery +3.90 ns and removal +0.24 ns at worst (flow, CI). With R6 fixed as well, ready_d falls before the ladder goes wrong.

@@ -4,7 +4,7 @@ Ravik is a 4-bit window flash ADC for a digital buck controller on IHP SG13G2. I
 
 The LSB is the controller's loop gain, so we take it from a resistor-compensated current reference and not from a PTAT bias. A Banba-type core forces I = V_BE/R_b + dV_BE/R_2 through two branches, and a copy of I flows through a floating rppd ladder centred on vset. The LSB is then k (R_seg/R_b)(V_BE + (R_b/R_2) dV_BE). Every resistor is built from one rppd unit, so only resistor ratios and the bandgap sum remain, and R_b/R_2 flattens that sum over temperature.
 
-These are engineering notes on the present cut. Each figure names the run that made it and its source: the extracted reference core with the other blocks as schematics ("extracted core"), the schematic alone, or the real-number model. "CI" is the signoff run of signoff/ravik.toml that .ci/run made on a clean clone of commit 49f8fc9 (8 cores, empty HOME, 1,895 s of wall time and 228.9 CPU-minutes of user time).
+These are engineering notes on the present cut. Each figure names the run that made it and its source: the extracted reference core with the other blocks as schematics ("extracted core"), the schematic alone, or the real-number model. "CI" is the signoff run of signoff/ravik.toml that .ci/run made on a clean clone of commit 68443d9 (8 cores, empty HOME, 1,793 s of wall time and 214.4 CPU-minutes of user time).
 
 ## Block diagram
 
@@ -44,7 +44,7 @@ The thresholds sit at vset + (k - 8.5) LSB for k = 1 to 15. The code is floor((v
 - The comparators sample vfb at the rising edge of clk and resolve while clk is high (0.87 ns at worst, row decision_time).
 - The encoder takes the thermometer through a 3-input majority, which removes every single bubble, and registers it on the falling edge. A carry-save count gives the code, which is registered on the next rising edge, so a sample appears one clock period after its edge.
 - Two bubbles in adjacent bits survive the majority and move the code by two, or three next to the transition (encoder testbench).
-- ready_d from the reference passes two synchronising flip-flops and a count of 15, so ready rises on the 18th rising edge after ready_d (the 19th when ready_d changes on the edge) and falls on the 3rd. While ready is low the code is 0 with no flag.
+- ready_d from the reference passes two synchronising flip-flops and a count of 15, so ready rises on the 18th rising edge after ready_d (the 19th when ready_d changes on the edge). ready_d low clears both flip-flops at once, and the second clears the count, ready and the output bank at once, so ready, code and flags fall within the gate delays of ready_d's fall, also with the clock stopped. A code presented with ready high was sampled while ready_d was high (encoder testbench). While ready is low the code is 0 with no flag.
 - rst_n low over one rising edge clears ready, code and both flags at that edge.
 - The comparator's preamp settles with a time constant of about 6 ns, so a comparator decides on vfb as it was some 5 ns before the edge. A step of vfb in the cycle before shifts the threshold by 20 to 33% of the step (hysteresis bench, schematic, at 100 MHz; 50 to 54% at 200 MHz). The decision itself leaves under 0.12 mV on the next threshold.
 
@@ -78,12 +78,12 @@ Rows of the specification, from CI unless another run is named:
 | startup | 1 us | 0.012 us | ss_cold, range low | extracted core (startup) |
 | phase_margin | 55 deg | 57.5 deg | ff_hot, 125 C, range low | extracted core (stability) |
 | model_agreement | 0.25 LSB | 0.125 LSB | ss_cold range low and ff_hot, both ranges; 0 at tt and at ss_cold range high | model against the extracted core (agreement) |
-| encoder_failures | 0 | 0 | 8,276 checks | RTL in Icarus (encoder) |
-| encoder_checks | 1000 | 8,276 | | RTL in Icarus (encoder) |
+| encoder_failures | 0 | 0 | 12,098 checks | RTL in Icarus (encoder) |
+| encoder_checks | 1000 | 12,098 | | RTL in Icarus (encoder) |
 | encoder_reset_unknown | 0 | 0 | four power-up schedules | RTL in Icarus (encoder) |
 | flow_violations | 0 | 0 | routing, DRC and antenna | routed encoder (flow) |
-| flow_setup_slack | 0 ns | +0.22 ns | slow, 1.08 V, 125 C, 5% derate | routed encoder (flow) |
-| flow_hold_slack | 0 ns | +0.12 ns | fast, 1.32 V, -40 C, 5% derate | routed encoder (flow) |
+| flow_setup_slack | 0 ns | +0.11 ns | slow, 1.08 V, 125 C, 5% derate | routed encoder (flow) |
+| flow_hold_slack | 0 ns | +0.17 ns | fast, 1.32 V, -40 C, 5% derate | routed encoder (flow) |
 
 
 The project's own rows:
@@ -94,17 +94,21 @@ The project's own rows:
 | vdda_off_outputs | 0.5 | 0 | tt | extracted core (vdda_off) |
 | ramp_peak_tap, dip_peak_tap, step_peak_tap | 1.32 V | 1.058 V | ss_cold, range high | extracted core (startup) |
 | ramp_ready_early, step_ready_early | 0 us | 0 us | every corner | extracted core (startup) |
-| dip_ready_early | 0 us | 0.15 us, missed | ff_hot, range high | extracted core (startup) |
+| dip_ready_early | 0 us | 0.145 us, missed | ff_hot, range high | extracted core (startup) |
+| ready_fall_early | 0 ns | 0 ns | every corner, ready_a cut in 100 ps | extracted core (ready_fall) |
+| ready_fall_lead | 0 ns | 0.55 ns | ss_cold, ready_a cut in 100 ps (0.68 ns at tt, 0.83 ns at ff_hot) | extracted core (ready_fall) |
 | offset_up_start, offset_down_start | -5 to 5% | not measured | the bench cannot plant the OTA offset in the extracted core; -4.58% and +4.58% on the schematic | extracted core (startup_offset) |
-| startup_mismatch | -5 to 5%, every sample | 5.73%, missed | tt sample 28, 2 of 60 outside (-4.96% the lowest) | extracted core (startup_mc) |
+| startup_mismatch | -5 to 5%, every sample | 5.47%, missed | tt sample 28, 2 of 60 outside (-4.97% the lowest) | extracted core (startup_mc) |
 | offset_mean | -1 to 1 mV | 0.33 mV | tt, vcm 1.10 V | schematic (offset) |
 | offset_sigma_corners | 2.5 mV | 2.38 mV | ff_hot, vcm 1.10 V | schematic (offset) |
 | decision_time | 1.5 ns | 0.87 ns | ff_hot, every sample | schematic (offset) |
-| lsb_mismatch_high | 5% | 8.79%, missed | tt, range low, mean plus 3 sigma of 30 samples | extracted core (lsb) |
-| lsb_mismatch_low | -5% | -8.73%, missed | tt, range high, mean minus 3 sigma | extracted core (lsb) |
+| lsb_mismatch_high | 5% | 8.75%, missed | tt, range low, mean plus 3 sigma of 30 samples | extracted core (lsb) |
+| lsb_mismatch_low | -5% | -8.75%, missed | tt, range high, mean minus 3 sigma | extracted core (lsb) |
 | hysteresis | -1 to 1 mV | 0.12 mV | all corners, vcm 0.68 and 1.10 V | schematic (hysteresis) |
 | kick_residual_t1 | 0.1 LSB | 0.112 LSB, missed | ff_hot, vcm 1.10 V | schematic (kick) |
 | kick_residual_t15 | 0.1 LSB | 0.085 LSB | ff_hot, vcm 1.10 V | schematic (kick) |
+| flow_recovery_slack | 0 ns | +3.90 ns | slow and fast, 5% derate | routed encoder (flow) |
+| flow_removal_slack | 0 ns | +0.24 ns | slow and fast, 5% derate | routed encoder (flow) |
 
 The planted faults are each caught in CI: mirror_half_to_dummy by lsb_accuracy (50.3%), null_resistor_short by phase_margin (37.3 deg), bubble_padding_swapped by encoder_failures (1,104 failures), and rb_unit_missing by LVS of signoff/refcore.toml. Under mirror_half_to_dummy the agreement bench still agrees (0 LSB at tt, range high), because the model is characterised from the faulty circuit (agreement, run by hand).
 
@@ -126,7 +130,7 @@ The plan budgets 1.2 mW with the encoder, and the whole stays within the 3.0 mW 
 
 ## Encoder through the stock flow
 
-The encoder goes through the stock OpenROAD flow for ihp-sg13g2 at a 5 ns clock (flow/run.sh). It takes 243 cells with 3,319 um2 of cell area in a 124 by 124 um block (flow, CI), and draws 0.251 mW at 100 MHz in the typical library with the flow's default activity (OpenSTA report_power). With a 5% derate the worst setup slack is +0.22 ns at the slow corner (1.08 V, 125 C) and the worst hold slack +0.12 ns at the fast corner (1.32 V, -40 C), with no routing, DRC or antenna violation. The flow's own LVS is left out, because it fails as installed.
+The encoder goes through the stock OpenROAD flow for ihp-sg13g2 at a 5 ns clock (flow/run.sh). It takes 232 cells with 3,221 um2 of cell area in a 124 by 124 um block (flow, CI), and draws 0.254 mW at 100 MHz in the typical library with the flow's default activity (OpenSTA report_power). With a 5% derate the worst setup slack is +0.11 ns at the slow corner (1.08 V, 125 C) and the worst hold slack +0.17 ns at the fast corner (1.32 V, -40 C), with no routing, DRC or antenna violation. The asynchronous clear from ready_sync is released just after a rising edge, and its recovery and removal checks hold with +3.90 ns and +0.24 ns at worst (rows flow_recovery_slack and flow_removal_slack). The flow's own LVS is left out, because it fails as installed.
 
 ## Linearity from the model
 
@@ -162,12 +166,12 @@ The reference core as drawn by layout/ravik_refcore.py, 232 by 225 um.
 
 ## Known limits
 
-- **LSB spread over mismatch.** The LSB is used untrimmed. Over 30 samples at tt it spreads to 8.79% and -8.73% at three sigma on the extracted core (rows lsb_mismatch_high and lsb_mismatch_low), and 2 of 60 start-up samples end outside 5%, at 5.73% at worst (startup_mismatch). The bipolars, resistors, OTA and branch sources share the spread, and three cuts tried so far either missed or broke another row (design notes).
-- **ready during a fast supply dip.** ready_d stays high for up to 0.15 us while the LSB is outside 5% as vdda falls 2.1 V in 0.1 us (dip_ready_early), and a 0.6 V step of vdda within its range moves the LSB by 22% for 0.26 us with ready high. The LSB follows the slew of vdda within nanoseconds, before a level detector could act.
+- **LSB spread over mismatch.** The LSB is used untrimmed. Over 30 samples at tt it spreads to 8.75% and -8.75% at three sigma on the extracted core (rows lsb_mismatch_high and lsb_mismatch_low), and 2 of 60 start-up samples end outside 5%, at 5.47% at worst (startup_mismatch). The bipolars, resistors, OTA and branch sources share the spread, and three cuts tried so far either missed or broke another row (design notes).
+- **ready during a fast supply dip.** ready_d stays high for up to 0.145 us while the LSB is outside 5% as vdda falls 2.1 V in 0.1 us (dip_ready_early), and a 0.6 V step of vdda within its range moves the LSB by 22% for 0.26 us with ready high. The LSB follows the slew of vdda within nanoseconds, before a level detector could act.
 - **OTA offset starts.** offset_up_start and offset_down_start are not measured on the extracted core, because the bench plants the offset on the schematic's input device. Both hold on the schematic (-4.58% and +4.58%).
 - **Comparator at vcm 1.10 V with vdd at 1.08 V and 125 C.** The preamp pair is in triode and the offset sigma is 6.54 mV at ff and 3.10 mV at ss (crossings).
 - **Kick on t1 at ff_hot.** 0.112 LSB is left at the next edge against the plan's 0.1 LSB, the same after either decision.
 - **hv gate voltage.** hv gates reach 3.61 V with vdda at 3.6 V, above the 3.3 V maximum of the SG13G2 Process Specification (doc/stress.md).
-- **CI time.** CI took 1,895 s (31.6 minutes) and 228.9 CPU-minutes of user time on 8 cores, where the same decks took 1,353 s and 161.8 CPU-minutes on the earlier, faster machine of the CI of commit c934529. On this machine the plan's 30 minutes on 8 cores, its 200 CPU-minutes and 6 CPU-minutes a ramp at ss_cold are missed, and two cores would need at least 115 minutes against CI's 120 (ramp_cpu_budget).
+- **CI time.** CI took 1,793 s (29.9 minutes) and 214.4 CPU-minutes of user time on 8 cores, where the same decks took 1,353 s and 161.8 CPU-minutes on the earlier, faster machine of the CI of commit c934529. On this machine the plan's 200 CPU-minutes and 6 CPU-minutes a ramp at ss_cold are missed, its 30 minutes on 8 cores just met (31.6 minutes in the CI of 49f8fc9), and two cores would need at least 107 minutes against CI's 120 (ramp_cpu_budget).
 
-The remaining open items (the race of the pass devices when ready_a falls, ready high on a slow ramp with 5 mV of OTA offset, one start-up crossing without a figure, and the plan's budgets for power, core area and CI's CPU time) are in signoff/pending with their figures and reasons, which CI prints.
+The remaining open items (ready high on a slow ramp with 5 mV of OTA offset, one start-up crossing without a figure, and the plan's budgets for power, core area and CI's CPU time) are in signoff/pending with their figures and reasons, which CI prints.
