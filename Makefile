@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SPICE_GENERATED = spice/ravik_units.spice spice/ravik_ladder.spice
 
-.PHONY: all spice rtl encoder test ramp offset lsb startup stability ready_fall vdda_off range_toggle kick hysteresis agreement characterise signoff crossings linearity plots stress layout layout_png extracted flow clean
+.PHONY: all spice rtl encoder test ramp offset lsb startup stability psrr ready_fall vdda_off range_toggle kick hysteresis agreement characterise signoff crossings linearity plots stress layout layout_png extracted flow clean
 
 all: spice rtl
 
@@ -32,7 +32,7 @@ test: all
 
 # BENCHES AT ONE CORNER
 # signoff/ravik.toml simulates the drawn core's extracted netlist, so every bench needs it.
-ramp offset lsb startup stability ready_fall vdda_off range_toggle kick hysteresis agreement characterise: all extracted
+ramp offset lsb startup stability psrr ready_fall vdda_off range_toggle kick hysteresis agreement characterise: all extracted
 	signoff sim signoff/ravik.toml $@ --corner $(CORNER)
 
 signoff: all extracted

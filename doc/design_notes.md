@@ -14,6 +14,8 @@ Each design failure met while building the first cut, with its cause and the fix
   - Six copies met both rows in range low (3.56% and -4.75%), but the stability bench found no operating point at ff_hot and -40 C.
   - Q1:Q2 as 4:32 at the same branch current, resistor units of 2u by 15.35u instead of 1u by 7.5u (four times the area at the same instance count), R_a of 11 units, R_2 of 7 and a 360 um2 OTA pair gave 1.3% sigma, and 5.56% at three sigma in range low. A 1% longer unit centred the spread (4.03% and -4.45%) but moved the start with 5 mV of OTA offset at ff_hot to -5.1%. That cut also gives the core a unit of another shape than the ladder's, so the ratio R_seg/R_b would move with the passives' corners, and it was not run at ss_cold or ff_hot.
 
+- **The LSB's lower half follows vdda through vc; a separate sink bias tried and left out.** With an ac source on vdda and the loop closed (psrr bench, extracted core), the LSB moves by -35.2 to -37.5 dB per volt at 100 kHz and -14.5 to -15.9 dB at 1 MHz at the three corners, and the lower half, (vset - t1)/7, carries it: -28.7 to -30.9 dB at 100 kHz against -52.9 to -54.5 dB for the upper half. vc is both the sinks' gate and the gate of every PMOS cascode, whose gate capacitance couples it to vdda, and through the sinks' transconductance that moves the lower half. A diode of the sinks' own in the mirror (vk: the core's vc diode again, fed by a branch copy with a vc cascode, 10.6 uA from vdda) took the rejection to 50.4 to 52.4 dB at 100 kHz, 24.1 to 27.1 dB at 1 MHz and 11.2 to 14.6 dB at 10 MHz, both halves alike, with the worst phase margin at 56.7 deg in place of 57.5 deg and every other row of the lsb, startup, ramp (tt) and ready_fall benches held (not CI). It is not in, because the stability bench under the planted nulling-resistor fault then lost its operating point at ss_cold, range high, 125 C: Newton failed with or without node sets on the copy's four nodes, with itl1 at 3000 and with the comparators' latches set either way, gmin and source stepping failed, and the transient fallback stopped with a time step too small, so the fault would have caught nothing at that point. What is left after vk follows the loop gain, flat to about 3 kHz and falling at 20 dB a decade, that is vg's tracking of vdda through the OTA's output stage, a change of the drawn core.
+
 ## Layout of the reference core
 
 - **pSD and EXTBlock spacing between resistor units.** Units at 1.4 um pitch leave 0.04 um between the pSD of neighbours and 0.2 um between their EXTBlock, against 0.31 um for both (pSD.b, EXTB.b). The script fills pSD, EXTBlock and SalBlock across each row, so the row is one region of each.
