@@ -48,7 +48,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - 128 samples, a search inside one run, faults aimed at short benches (lsb and stability). The ramp holds the clock low for 3 us while the reference starts and reads its first sample 20 cycles later. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when the d_cosim encoder is present, and run on KLU at reltol 5e-4 with the configuration's gear integration. The ladder segments are single kit devices with m, and the strings that set no ratio (start-up sense and delay, the mirror's parks and dummies) are one bent rppd each. The offset search interpolates instead of halving. .ci/run prints its wall time, user CPU and core count.
      - CPU time of one ramp at tt and ss_cold; CI's wall time and user CPU
-     - On the machine of the CI of commit c934529 the whole CI took 1,353 s and 161.8 CPU-minutes on 8 cores, where the CI of 64e2fe3 had taken 3,708 s and 412 CPU-minutes, and one ramp at 100 MS/s 223 to 257 s of CPU. The machine of the CIs of 49f8fc9 and 68443d9 runs the same decks 1.2 to 1.5 times slower, and its speed varies from run to run (the agreement bench's own CPU figure, 261 to 284 s a point there, 401 to 436 s and 316 to 347 s here); CI took 1,895 s and 228.9 CPU-minutes, and then 1,793 s and 214.4 CPU-minutes, on 8 cores there, and a ramp at ss_cold 363 s alone. That is inside CI's 120 minutes and, in the later run, the plan's 30 minutes on 8 cores, but over its 200 CPU-minutes and the ramp's 6 minutes on that machine; listed open in signoff/pending (ramp_cpu_budget). Trapezoidal integration, a cap on the time step and reltol 1e-3 were measured and left out, since each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp (design notes).
+     - On the machine of the CI of commit c934529 the whole CI took 1,353 s and 161.8 CPU-minutes on 8 cores, where the CI of 64e2fe3 had taken 3,708 s and 412 CPU-minutes, and one ramp at 100 MS/s 223 to 257 s of CPU. The machine of the CIs of 49f8fc9, 68443d9 and 5cab1ce runs the same decks 1.2 to 1.7 times slower, and its speed varies from run to run (the agreement bench's own CPU figure, 261 to 284 s a point there, 401 to 436, 316 to 347 and 425 to 470 s here); CI took 1,895 s and 228.9 CPU-minutes, 1,793 s and 214.4 CPU-minutes, and 2,232 s and 269.1 CPU-minutes on 8 cores there, and a ramp at ss_cold 363 s alone. That is inside CI's 120 minutes on 8 cores and once inside the plan's 30 minutes, but over its 200 CPU-minutes and the ramp's 6 minutes on that machine, and two cores would need 107 to 135 minutes; listed open in signoff/pending (ramp_cpu_budget). Trapezoidal integration, a cap on the time step and reltol 1e-3 were measured and left out, since each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp (design notes).
    * - DR7
      - V_BE and the zero-TC ratio taken from the wrong device.
      - serious
@@ -106,9 +106,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R4
      - A vdda step of 0.6 V in 100 ns inside the 3.0 to 3.6 V range moves the LSB by up to 22% for about 0.25 us while ready_d stays high. The LSB follows the slew of vdda, about 3.6% per V/us at tt, and the ready circuit sees only the current onset and a railed vg.
      - serious
-     - None yet. A fall-rate and rise-rate detector on vdda that clears ready_h is a new block, and the supply rejection of the branch sources at a few MHz is not yet understood (moving the 150 fF vg wire load to vdda only brings 22% to 18%).
-     - review deck with a stepped vdda (not in the project); row dip_ready_early for the dip
-     - Open: 0.26 us and 22% at tt, ss_cold and ff_hot (review deck). Edges of 700 ns at tt and 1 us at ss_cold stay within 3.3%. On an older schematic the same slew kept the LSB more than 1% off while the 10 us ramp went on to 3.6 V (1.52 us at tt); on the extracted core with the current start-up and mirror the startup row reads 0 us there and 0.68 us at worst (ff_hot_wcs) of the three crossings with vdda at 3.6 V (crossings, rerun on commit d1ddeca). Listed in signoff/pending (supply_slew_ready).
+     - None yet. A fall-rate and rise-rate detector on vdda that clears ready_h is a new block. The psrr bench locates the supply rejection: the lower half of the ladder follows vdda through vc, which is both the sinks' gate and every PMOS cascode's, and a separate sink bias that takes it out is measured but not in (design notes); what is left is vg's tracking of vdda through the OTA.
+     - psrr bench, ac on vdda with the loop closed (make psrr, no row yet); review deck with a stepped vdda (not in the project); row dip_ready_early for the dip; row startup_vdda_high
+     - Open: 0.26 us and 22% at tt, ss_cold and ff_hot (review deck). The LSB rejects vdda by 35.2 to 37.5 dB at 100 kHz, 14.5 to 15.9 dB at 1 MHz and 0.4 to 2.3 dB at 10 MHz (psrr, tt, ss_cold and ff_hot, both ranges, extracted core, make psrr, not CI), and the lower half alone by 28.7 to 30.9 dB at 100 kHz against 52.9 to 54.5 dB for the upper; with the separate sink bias 50.4 to 52.4, 24.1 to 27.1 and 11.2 to 14.6 dB (psrr, not CI). Edges of 700 ns at tt and 1 us at ss_cold stay within 3.3%. On an older schematic the same slew kept the LSB more than 1% off while the 10 us ramp went on to 3.6 V (1.52 us at tt); on the extracted core with the current start-up and mirror the startup row reads 0 us there and 0.68 us at worst (ff_hot_wcs) of the three crossings with vdda at 3.6 V (crossings, rerun on commit d1ddeca), and row startup_vdda_high holds it at tt in CI (0 us). Listed in signoff/pending (supply_slew_ready).
    * - R5
      - With 5 mV of OTA offset lowering vg, ready_d rises at 2.85 V of vdda and stays high for 1.37 us at tt while the LSB is 5.15 to 5.35% off on the 10 us ramp. The final error is 4.23%.
      - moderate
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - ready_d falls from ready_a itself: ready_a low opens the down-shifter's pull-down (xnda in series with xnd) and rpb, ready_a's first inverter, pulls yd up (xnub) while rp is still falling towards the level where the pass devices let the ladder go. The encoder also clears ready and its output bank at once when ready_d falls (R17).
      - ready_fall bench: ready_a cut in 100 ps with the reference running (rows ready_fall_early and ready_fall_lead)
-     - ready_d now falls 0.55 to 0.83 ns before the LSB leaves 5%, and is never high with the LSB outside it (ready_fall, tt, ss_cold and ff_hot, CI, extracted core). The same bench on the previous mirror gives 1.62 to 1.93 ns of ready_d high with the LSB outside 5% (ready_fall on the previous mirror, by hand), where the review deck gave 2.2 to 2.7 ns on an earlier cut.
+     - ready_d now falls 0.55 to 0.83 ns before the LSB leaves 5%, and is never high with the LSB outside it (ready_fall, tt, ss_cold and ff_hot, CI, extracted core). The same bench on the previous mirror gives 1.62 to 1.93 ns of ready_d high with the LSB outside 5% (ready_fall on the previous mirror, not CI), where the review deck gave 2.2 to 2.7 ns on an earlier cut.
    * - R7
      - At ss, -40 C, bcs passives, vdda 3.6 V and vdd 1.32 V in the 10 mV range, the offset_down case of the startup bench stops with a time step too small at node vset, so the bench gives no figure there.
      - minor
@@ -186,4 +186,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - ready_d low clears both synchroniser stages at once, and the second stage clears the settling count, ready and the output bank at once; the release goes through both stages and is timed by the flow's recovery and removal checks.
      - encoder testbench: at every check with ready high, the code was sampled on the edge before with ready_d high since before it; a monitor that every fall of ready_d clears ready, code and flags within 0.1 ns; ready_d changed at 20 phases of clk, a low pulse between two edges, and a fall with the clock stopped; the d_cosim deck reads the outputs 2 ns after ready_d falls between edges; flow rows flow_recovery_slack and flow_removal_slack
-     - 0 failures in 12,098 checks; the same testbench finds 159 failures on the encoder before the change (encoder testbench on the previous RTL, by hand), 48 of them codes presented with ready high on a sample taken after ready_d fell, and 1 a ready that stays high with the clock stopped. Recovery +3.90 ns and removal +0.24 ns at worst (flow, CI). With R6 fixed as well, ready_d falls before the ladder goes wrong.
+     - 0 failures in 12,098 checks; the same testbench finds 159 failures on the encoder before the change (encoder testbench on the previous RTL, not CI), 48 of them codes presented with ready high on a sample taken after ready_d fell, and 1 a ready that stays high with the clock stopped. Recovery +3.90 ns and removal +0.24 ns at worst (flow, CI). With R6 fixed as well, ready_d falls before the ladder goes wrong.

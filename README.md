@@ -21,7 +21,7 @@ The LSB sets the controller's loop gain, so it comes from a resistor-compensated
 
 ## Results
 
-The reference core is drawn, and every bench that includes it simulates its extracted netlist; the mirror, ladder, comparators and clock buffer are schematics. The encoder is RTL, in Icarus through d_cosim on transistor runs, and goes through the stock OpenROAD flow. The real-number model is characterised from block runs at each corner. "CI" is the signoff run that .ci/run made on a clean clone of commit 68443d9 (8 cores, empty HOME, nothing else running), which took 1,793 s of wall time and 214.4 CPU-minutes of user time (CPU time below). doc/datasheet.md gives every row with its run and source, the project's own rows, the power by supply and block, the curves and the known limits.
+The reference core is drawn, and every bench that includes it simulates its extracted netlist; the mirror, ladder, comparators and clock buffer are schematics. The encoder is RTL, in Icarus through d_cosim on transistor runs, and goes through the stock OpenROAD flow. The real-number model is characterised from block runs at each corner. "CI" is the signoff run that .ci/run made on a clean clone of commit 5cab1ce (8 cores, empty HOME, nothing else running), which took 2,232 s of wall time and 269.1 CPU-minutes of user time (CPU time below). doc/datasheet.md gives every row with its run and source, the project's own rows, the power by supply and block, the curves and the known limits.
 
 | Row | Limit | Worst figure | Where (run, source) | Status |
 |---|---|---|---|---|
@@ -40,9 +40,9 @@ The reference core is drawn, and every bench that includes it simulates its extr
 | flow_violations | 0 | 0 | flow (CI, routed encoder) | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | +0.11 ns, +0.17 ns | slow and fast corners, 5% derate (flow, CI) | met |
 
-The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0.145 us), startup_mismatch (5.47%, 2 of 60 samples), lsb_mismatch_high and lsb_mismatch_low (8.75% and -8.75%), kick_residual_t1 (0.112 LSB at ff_hot), and offset_up_start and offset_down_start, which cannot be measured on the extracted core. ready falls at once with ready_d, also with the clock stopped, and ready_d falls before the LSB leaves 5% when ready_a is cut (rows ready_fall_early and ready_fall_lead, review findings R6 and R17). signoff/ravik.toml ends SIGNOFF OPEN. The planted faults mirror_half_to_dummy, null_resistor_short and bubble_padding_swapped are caught in CI, and rb_unit_missing by LVS in signoff/refcore.toml, which ends SIGNOFF PASS.
+The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0.145 us), startup_mismatch (5.47%, 2 of 60 samples), lsb_mismatch_high and lsb_mismatch_low (8.75% and -8.75%), kick_residual_t1 (0.112 LSB at ff_hot), and offset_up_start and offset_down_start, which cannot be measured on the extracted core. ready falls at once with ready_d, also with the clock stopped, and ready_d falls before the LSB leaves 5% when ready_a is cut (rows ready_fall_early and ready_fall_lead, review findings R6 and R17), and the startup row holds at tt with vdda ending at 3.6 V as well (row startup_vdda_high, 0 us). signoff/ravik.toml ends SIGNOFF OPEN. The planted faults mirror_half_to_dummy, null_resistor_short and bubble_padding_swapped are caught in CI, and rb_unit_missing by LVS in signoff/refcore.toml, which ends SIGNOFF PASS.
 
-`make stress` reports the largest device voltages at ff_hot (doc/stress.md); hv gates reach 3.61 V against the 3.3 V of the process specification, which stays open. The crossings of the specification's ranges beyond the three corners are in doc/crossings.md (make crossings, run on the schematic before the layout; the three crossings with vdda at 3.6 V where the startup row was missed were run again on the extracted core, and meet it).
+`make stress` reports the largest device voltages at ff_hot (doc/stress.md); hv gates reach 3.61 V against the 3.3 V of the process specification, which stays open. `make psrr` measures the LSB's rejection of vdda with the loop closed: 35.2 dB at 100 kHz and 14.5 dB at 1 MHz at worst (extracted core, not CI, since its rows come with the fix). The crossings of the specification's ranges beyond the three corners are in doc/crossings.md (make crossings, run on the schematic before the layout; the three crossings with vdda at 3.6 V where the startup row was missed were run again on the extracted core, and meet it).
 
 ## Layout
 
@@ -54,7 +54,7 @@ The benches simulate the extracted core through `make extracted`, which puts bac
 
 ## CPU time
 
-.ci/run prints its wall time, the user CPU of everything that it ran (the shell's `times`) and the number of cores. CI on commit 68443d9 took 1,793 s of wall time and 12,865 s of user CPU (214.4 CPU-minutes) on 8 cores with nothing else running. By bench, as the sum of each run's wall time beside the other runs (one ngspice thread a run): ramp 5,765 s for its 18 runs (275 to 380 s each, 345 to 380 s at ss_cold at 100 MS/s), agreement 1,993 s for its 6 points by its own CPU figure (316 to 347 s each, 41 to 53 s of it the characterisation), startup_mc 1,536 s for 60 runs, offset 1,437 s for 180, startup 453 s, hysteresis 335 s, stability 319 s, startup_offset 276 s, the three planted faults 166 s of wall time, kick 132 s, vdda_off 103 s, lsb 84 s for 72 runs and ready_fall 58 s for 3.
+.ci/run prints its wall time, the user CPU of everything that it ran (the shell's `times`) and the number of cores. CI on commit 5cab1ce took 2,232 s of wall time and 16,148 s of user CPU (269.1 CPU-minutes) on 8 cores with nothing else running. By bench, as the sum of each run's wall time beside the other runs (one ngspice thread a run): ramp 7,355 s for its 18 runs (366 to 446 s each, 425 to 446 s at ss_cold at 100 MS/s), agreement 2,682 s for its 6 points by its own CPU figure (425 to 470 s each, 56 to 86 s of it the characterisation), startup_mc 1,769 s for 60 runs, offset 1,495 s for 180, startup 868 s for 8 runs (two of them the row at vdda 3.6 V), stability 406 s, startup_offset 385 s, hysteresis 320 s, the three planted faults 192 s of wall time, vdda_off 140 s, kick 139 s, lsb 100 s for 72 runs and ready_fall 63 s for 3. The commit before it, with the same benches but the two start-up runs at 3.6 V, took 1,793 s and 214.4 CPU-minutes (CI of 68443d9).
 
 The cuts since the CI of commit 64e2fe3 (3,708 s and 412 CPU-minutes), each with its measured figure in the design notes:
 
@@ -66,7 +66,7 @@ The cuts since the CI of commit 64e2fe3 (3,708 s and 412 CPU-minutes), each with
 
 Trapezoidal integration, a cap on the time step and reltol 1e-3 in the ramp were measured and left out: each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp.
 
-The CI of commit c934529, with the same decks but startup_mc's start and vdda_off's solver, took 1,353 s and 161.8 CPU-minutes on the machine of that time. The machine of this CI runs the same decks 1.2 to 1.5 times slower, and its speed varies from run to run: the agreement bench, which prints its own CPU time, took 261 to 284 s a point there, 401 to 436 s in the CI of 49f8fc9 here (1,895 s and 228.9 CPU-minutes in all) and 316 to 347 s in this one. So the plan's 200 CPU-minutes (aim 150) and 6 CPU-minutes a ramp at ss_cold (223 to 257 s there, 363 s alone and 345 to 380 s in CI here) are met on the earlier machine and missed on this one, its 30 minutes on 8 cores are just met here, and two cores of this machine would need at least 107 minutes against CI's 120. The budget stays open in signoff/pending (ramp_cpu_budget).
+The CI of commit c934529, with the same decks but startup_mc's start and vdda_off's solver, took 1,353 s and 161.8 CPU-minutes on the machine of that time. The machine of this CI runs the same decks 1.2 to 1.7 times slower, and its speed varies from run to run: the agreement bench, which prints its own CPU time for one unchanged deck, took 261 to 284 s a point there, and 401 to 436 s, 316 to 347 s and 425 to 470 s in the CIs of 49f8fc9 (228.9 CPU-minutes in all), 68443d9 (214.4) and 5cab1ce (269.1) here. So the plan's 200 CPU-minutes (aim 150) and 6 CPU-minutes a ramp at ss_cold (223 to 257 s there; 363 s alone and 345 to 446 s in CI here) are met on the earlier machine and missed on this one, its 30 minutes on 8 cores are met in one of the three CIs here, and two cores of this machine would need 107 to 135 minutes, against CI's 120. The budget stays open in signoff/pending (ramp_cpu_budget).
 
 ## Using it
 
@@ -77,7 +77,7 @@ make ramp      # converts at typical and prints every transition
 make test      # the project's own tests: transition finder and encoder in d_cosim
 ```
 
-Every target that runs a bench first builds what the bench needs (the generated netlists, the encoder's RTL, the core's layout and its extraction), so both commands work on a fresh clone with an empty HOME. `make lsb`, `make offset`, `make startup`, `make stability`, `make ready_fall`, `make hysteresis` and `make agreement` run the other benches at tt (`CORNER=ss_cold` picks another corner). `make encoder` runs the encoder testbenches in Icarus and `make flow` takes the encoder through the stock OpenROAD flow into build/flow. Three targets stay outside CI: `make linearity` runs the model alone on a sine histogram and writes doc/linearity.md, `make plots` draws the datasheet's curves from the run folders of a signoff run (matplotlib, installed with `python3 -m pip install matplotlib`), and `make stress` reports the largest device voltages at ff_hot into doc/stress.md. `make crossings` runs the short benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about two CPU hours). `make layout` draws the reference core and `make extracted` writes the netlist that the benches simulate. `.ci/run` installs what it needs, builds from source, runs `make test`, `make layout extracted`, then `signoff run` on each configuration in signoff/.
+Every target that runs a bench first builds what the bench needs (the generated netlists, the encoder's RTL, the core's layout and its extraction), so both commands work on a fresh clone with an empty HOME. `make lsb`, `make offset`, `make startup`, `make stability`, `make psrr`, `make ready_fall`, `make hysteresis` and `make agreement` run the other benches at tt (`CORNER=ss_cold` picks another corner). `make encoder` runs the encoder testbenches in Icarus and `make flow` takes the encoder through the stock OpenROAD flow into build/flow. Three targets stay outside CI: `make linearity` runs the model alone on a sine histogram and writes doc/linearity.md, `make plots` draws the datasheet's curves from the run folders of a signoff run (matplotlib, installed with `python3 -m pip install matplotlib`), and `make stress` reports the largest device voltages at ff_hot into doc/stress.md. `make crossings` runs the short benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about two CPU hours). `make layout` draws the reference core and `make extracted` writes the netlist that the benches simulate. `.ci/run` installs what it needs, builds from source, runs `make test`, `make layout extracted`, then `signoff run` on each configuration in signoff/.
 
 ## Sign-off
 

@@ -4,7 +4,7 @@ Ravik is a 4-bit window flash ADC for a digital buck controller on IHP SG13G2. I
 
 The LSB is the controller's loop gain, so we take it from a resistor-compensated current reference and not from a PTAT bias. A Banba-type core forces I = V_BE/R_b + dV_BE/R_2 through two branches, and a copy of I flows through a floating rppd ladder centred on vset. The LSB is then k (R_seg/R_b)(V_BE + (R_b/R_2) dV_BE). Every resistor is built from one rppd unit, so only resistor ratios and the bandgap sum remain, and R_b/R_2 flattens that sum over temperature.
 
-These are engineering notes on the present cut. Each figure names the run that made it and its source: the extracted reference core with the other blocks as schematics ("extracted core"), the schematic alone, or the real-number model. "CI" is the signoff run of signoff/ravik.toml that .ci/run made on a clean clone of commit 68443d9 (8 cores, empty HOME, 1,793 s of wall time and 214.4 CPU-minutes of user time).
+These are engineering notes on the present cut. Each figure names the run that made it and its source: the extracted reference core with the other blocks as schematics ("extracted core"), the schematic alone, or the real-number model. "CI" is the signoff run of signoff/ravik.toml that .ci/run made on a clean clone of commit 5cab1ce (8 cores, empty HOME, 2,232 s of wall time and 269.1 CPU-minutes of user time).
 
 ## Block diagram
 
@@ -95,6 +95,7 @@ The project's own rows:
 | ramp_peak_tap, dip_peak_tap, step_peak_tap | 1.32 V | 1.058 V | ss_cold, range high | extracted core (startup) |
 | ramp_ready_early, step_ready_early | 0 us | 0 us | every corner | extracted core (startup) |
 | dip_ready_early | 0 us | 0.145 us, missed | ff_hot, range high | extracted core (startup) |
+| startup_vdda_high | 1 us | 0 us | tt, vdda ending at 3.6 V, both ranges | extracted core (startup) |
 | ready_fall_early | 0 ns | 0 ns | every corner, ready_a cut in 100 ps | extracted core (ready_fall) |
 | ready_fall_lead | 0 ns | 0.55 ns | ss_cold, ready_a cut in 100 ps (0.68 ns at tt, 0.83 ns at ff_hot) | extracted core (ready_fall) |
 | offset_up_start, offset_down_start | -5 to 5% | not measured | the bench cannot plant the OTA offset in the extracted core; -4.58% and +4.58% on the schematic | extracted core (startup_offset) |
@@ -167,11 +168,12 @@ The reference core as drawn by layout/ravik_refcore.py, 232 by 225 um.
 ## Known limits
 
 - **LSB spread over mismatch.** The LSB is used untrimmed. Over 30 samples at tt it spreads to 8.75% and -8.75% at three sigma on the extracted core (rows lsb_mismatch_high and lsb_mismatch_low), and 2 of 60 start-up samples end outside 5%, at 5.47% at worst (startup_mismatch). The bipolars, resistors, OTA and branch sources share the spread, and three cuts tried so far either missed or broke another row (design notes).
+- **Supply rejection.** The LSB rejects vdda by 35.2 dB at 100 kHz and 14.5 dB at 1 MHz at worst (psrr bench, extracted core, make psrr, not CI): 10 mV of ripple moves the LSB by about 0.2% at 1 MHz and about 1% at 10 MHz (0.4 to 2.3 dB). The lower half of the ladder carries most of it, through vc, and a separate sink bias that brings both figures to 50.4 and 24.1 dB is measured but not yet in (design notes).
 - **ready during a fast supply dip.** ready_d stays high for up to 0.145 us while the LSB is outside 5% as vdda falls 2.1 V in 0.1 us (dip_ready_early), and a 0.6 V step of vdda within its range moves the LSB by 22% for 0.26 us with ready high. The LSB follows the slew of vdda within nanoseconds, before a level detector could act.
 - **OTA offset starts.** offset_up_start and offset_down_start are not measured on the extracted core, because the bench plants the offset on the schematic's input device. Both hold on the schematic (-4.58% and +4.58%).
 - **Comparator at vcm 1.10 V with vdd at 1.08 V and 125 C.** The preamp pair is in triode and the offset sigma is 6.54 mV at ff and 3.10 mV at ss (crossings).
 - **Kick on t1 at ff_hot.** 0.112 LSB is left at the next edge against the plan's 0.1 LSB, the same after either decision.
 - **hv gate voltage.** hv gates reach 3.61 V with vdda at 3.6 V, above the 3.3 V maximum of the SG13G2 Process Specification (doc/stress.md).
-- **CI time.** CI took 1,793 s (29.9 minutes) and 214.4 CPU-minutes of user time on 8 cores, where the same decks took 1,353 s and 161.8 CPU-minutes on the earlier, faster machine of the CI of commit c934529. On this machine the plan's 200 CPU-minutes and 6 CPU-minutes a ramp at ss_cold are missed, its 30 minutes on 8 cores just met (31.6 minutes in the CI of 49f8fc9), and two cores would need at least 107 minutes against CI's 120 (ramp_cpu_budget).
+- **CI time.** CI took 2,232 s (37.2 minutes) and 269.1 CPU-minutes of user time on 8 cores, and 1,793 s and 214.4 CPU-minutes for nearly the same work one commit before, since this machine's speed varies from run to run; the same decks took 1,353 s and 161.8 CPU-minutes on the earlier, faster machine of the CI of commit c934529. On this machine the plan's 200 CPU-minutes and 6 CPU-minutes a ramp at ss_cold are missed, its 30 minutes on 8 cores met only in the faster run, and two cores would need 107 to 135 minutes against CI's 120 (ramp_cpu_budget).
 
 The remaining open items (ready high on a slow ramp with 5 mV of OTA offset, one start-up crossing without a figure, and the plan's budgets for power, core area and CI's CPU time) are in signoff/pending with their figures and reasons, which CI prints.
