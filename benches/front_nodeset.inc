@@ -1,7 +1,7 @@
 * Node set of the converter's front end and reference core for the AC benches (stability and
 * psrr), included by both so that their operating points start from one place. It reads the
 * deck's parameters vdda, vdd, vset, range and tk.
-* OPERATING POINT
+*
 * Newton starts from every named node of the core, mirror and comparators. The values are the
 * converged operating point at tt and 27 C, with slopes over temperature and, through vdd, over
 * process read from the converged points of the three corners at -40, 27 and 125 C. The cascode
