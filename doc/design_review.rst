@@ -42,7 +42,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - vfb is correct from 0.3 to 1.15 V. The preamp keeps its pair saturated with both inputs at 1.10 V and vdd at 1.08 V.
      - ramp at ss_cold (transitions row); offset bench at 1.10 V in the crossings run
-     - The ramp at ss_cold with vset 0.95 V in the 20 mV range (t15 at 1.08 V) errs by 0.125 LSB at most (ramp, CI). At vcm 1.10 V the offset sigma is 1.44 mV at ss_cold and 2.38 mV at ff_hot (offset, CI). With vdd at 1.08 V and 125 C the pair is in triode and the sigma is 3.10 mV at ss and 6.54 mV at ff, against 2.5 mV, although every sample decides within 0.9 ns (crossings). Listed open in signoff/pending (crossing_offset_hot_low).
+     - The ramp at ss_cold with vset 0.95 V in the 20 mV range (t15 at 1.08 V) errs by 0.125 LSB at most (ramp, CI). At vcm 1.10 V the offset sigma is 1.44 mV at ss_cold and 2.38 mV at ff_hot (offset, CI). With vdd at 1.08 V and 125 C the pair is in triode and the sigma is 3.10 mV at ss and 6.54 mV at ff, against 2.5 mV (crossings). Listed open in signoff/pending (crossing_offset_hot_low).
    * - DR6
      - CI of about 47 minutes against the 30-minute aim.
      - serious
@@ -187,3 +187,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - ready_d low clears both synchroniser stages at once, and the second stage clears the settling count, ready and the output bank at once; the release goes through both stages and is timed by the flow's recovery and removal checks.
      - encoder testbench: at every check with ready high, the code was sampled on the edge before with ready_d high since before it; a monitor that every fall of ready_d clears ready, code and flags within 0.1 ns; ready_d changed at 20 phases of clk, a low pulse between two edges, and a fall with the clock stopped; the d_cosim deck reads the outputs 2 ns after ready_d falls between edges; flow rows flow_recovery_slack and flow_removal_slack
      - 0 failures in 12,098 checks; the same testbench finds 159 failures on the encoder before the change (encoder testbench on the previous RTL, not CI), 48 of them codes presented with ready high on a sample taken after ready_d fell, and 1 a ready that stays high with the clock stopped. Recovery +3.90 ns and removal +0.24 ns at worst (flow, CI). With R6 fixed as well, ready_d falls before the ladder goes wrong.
+   * - R18
+     - Row decision_time times the lower latch node at half supply, before regeneration, yet was called the decision. vfb's source was unnamed, and some kohm moves transitions down.
+     - minor
+     - Documents corrected, vfb's 200 ohm source named.
+     - datasheet
+     - No row missed.

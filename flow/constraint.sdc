@@ -10,8 +10,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # COMPARATOR OUTPUTS
-# The SR latches change after the rising edge by the comparator decision time
-# (at most 1.5 ns), and the encoder samples them on the falling edge.
+# The SR latches change after the rising edge, and the encoder samples them on the
+# falling edge. The 1.5 ns is a budget, not a measured bound of the comparator.
 set_input_delay -clock clk -max 1.5 [get_ports {therm[*]}]
 set_input_delay -clock clk -min 0.2 [get_ports {therm[*]}]
 

@@ -28,7 +28,7 @@ These are engineering notes on the present cut. Each figure names the run that m
 | vdda | supply | 3.0 to 3.6 V | reference core, mirrors, level shifter |
 | vdd | supply | 1.08 to 1.32 V | comparators, clock buffer, encoder, preamp bias |
 | vss | ground | 0 V | common ground and substrate |
-| vfb | in | 0 to 1.32 V | sensed rail; codes are correct from 0.3 to 1.15 V and saturate without damage elsewhere |
+| vfb | in | 0 to 1.32 V | sensed rail, driven through 200 ohm, as in every bench; codes are correct from 0.3 to 1.15 V and saturate without damage elsewhere |
 | vset | in | 0.85 to 0.95 V | setpoint, from a 200 ohm source |
 | clk | in | vdd logic | sample clock, 100 MHz (200 MHz stretch); the comparators evaluate while it is high |
 | range | in | vdd logic | LSB of 10 mV when low, 20 mV when high; static in normal use |
@@ -41,7 +41,7 @@ These are engineering notes on the present cut. Each figure names the run that m
 
 The thresholds sit at vset + (k - 8.5) LSB for k = 1 to 15. The code is floor((vfb - vset)/LSB + 0.5), saturated to -8 and +7, so code 0 is a bin of one LSB centred on the setpoint. under is asserted with code -8 and over with code +7.
 
-- The comparators sample vfb at the rising edge of clk and resolve while clk is high (0.87 ns at worst, row decision_time).
+- The comparators sample vfb at the rising edge of clk and resolve while clk is high.
 - The encoder takes the thermometer through a 3-input majority, which removes every single bubble, and registers it on the falling edge. A carry-save count gives the code, which is registered on the next rising edge, so a sample appears one clock period after its edge.
 - Two bubbles in adjacent bits survive the majority and move the code by two, or three next to the transition (encoder testbench).
 - ready_d from the reference passes two synchronising flip-flops and a count of 15, so ready rises on the 18th rising edge after ready_d (the 19th when ready_d changes on the edge). ready_d low clears both flip-flops at once, and the second clears the count, ready and the output bank at once, so ready, code and flags fall within the gate delays of ready_d's fall, also with the clock stopped. A code presented with ready high was sampled while ready_d was high (encoder testbench). While ready is low the code is 0 with no flag.
@@ -57,7 +57,10 @@ The thresholds sit at vset + (k - 8.5) LSB for k = 1 to 15. The code is floor((v
 | Temperature | -40 to 125 C |
 | vset | 0.85 to 0.95 V |
 | vfb, correct codes | 0.3 to 1.15 V |
+| vfb source | 200 ohm, as in every bench |
 | Clock | 100 MHz (200 MHz stretch) |
+
+A higher source impedance on vfb moves every transition down through the comparators' kickback.
 
 The benches run at three corners: tt (1.2 V, 3.3 V, 27 C), ss_cold (ss, 1.08 V, 3.0 V, -40 C, wcs passives and bipolars) and ff_hot (ff, 1.32 V, 3.6 V, 125 C, bcs). The crossings of the ranges beyond these corners are in doc/crossings.md.
 
@@ -102,7 +105,7 @@ The project's own rows:
 | startup_mismatch | -5 to 5%, every sample | 5.47%, missed | tt sample 28, 2 of 60 outside (-4.97% the lowest) | extracted core (startup_mc) |
 | offset_mean | -1 to 1 mV | 0.33 mV | tt, vcm 1.10 V | schematic (offset) |
 | offset_sigma_corners | 2.5 mV | 2.38 mV | ff_hot, vcm 1.10 V | schematic (offset) |
-| decision_time | 1.5 ns | 0.87 ns | ff_hot, every sample | schematic (offset) |
+| decision_time | 1.5 ns | 0.87 ns | ff_hot, every sample. The row times the lower latch node at half supply, which both nodes reach before the latch regenerates, and not the change of therm | schematic (offset) |
 | lsb_mismatch_high | 5% | 8.75%, missed | tt, range low, mean plus 3 sigma of 30 samples | extracted core (lsb) |
 | lsb_mismatch_low | -5% | -8.75%, missed | tt, range high, mean minus 3 sigma | extracted core (lsb) |
 | hysteresis | -1 to 1 mV | 0.12 mV | all corners, vcm 0.68 and 1.10 V | schematic (hysteresis) |
@@ -131,7 +134,7 @@ The plan budgets 1.2 mW with the encoder, and the whole stays within the 3.0 mW 
 
 ## Encoder through the stock flow
 
-The encoder goes through the stock OpenROAD flow for ihp-sg13g2 at a 5 ns clock (flow/run.sh). It takes 232 cells with 3,221 um2 of cell area in a 124 by 124 um block (flow, CI), and draws 0.254 mW at 100 MHz in the typical library with the flow's default activity (OpenSTA report_power). With a 5% derate the worst setup slack is +0.11 ns at the slow corner (1.08 V, 125 C) and the worst hold slack +0.17 ns at the fast corner (1.32 V, -40 C), with no routing, DRC or antenna violation. The asynchronous clear from ready_sync is released just after a rising edge, and its recovery and removal checks hold with +3.90 ns and +0.24 ns at worst (rows flow_recovery_slack and flow_removal_slack). The flow's own LVS is left out, because it fails as installed.
+The encoder goes through the stock OpenROAD flow for ihp-sg13g2 at a 5 ns clock (flow/run.sh). It takes 232 cells with 3,221 um2 of cell area in a 124 by 124 um block (flow, CI), and draws 0.254 mW at 100 MHz in the typical library with the flow's default activity (OpenSTA report_power). With a 5% derate the worst setup slack is +0.11 ns at the slow corner (1.08 V, 125 C) and the worst hold slack +0.17 ns at the fast corner (1.32 V, -40 C), with no routing, DRC or antenna violation. The 5 ns run times therm as arriving 1.5 ns after the rising edge. No run shows that the comparator meets this, so the run does not show timing at 200 MS/s. The asynchronous clear from ready_sync is released just after a rising edge, and its recovery and removal checks hold with +3.90 ns and +0.24 ns at worst (rows flow_recovery_slack and flow_removal_slack). The flow's own LVS is left out, because it fails as installed.
 
 ## Linearity from the model
 

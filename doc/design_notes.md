@@ -99,7 +99,7 @@ Each design failure met while building the first cut, with its cause and the fix
 - **Preamp pair in triode when slow and hot.** At ss, 125 C and vdd 1.08 V with both inputs at 1.10 V, the 46 kohm loads left the pair with 0.04 V of Vds against 0.17 V of Vdsat and a gain of 0.55. One sample never changed its decision within 20 mV and another sat at -15 mV (offset bench, scratch corner ss_hot_low, 30 samples). The pair's threshold is only 0.28 V there, so its outputs would have to sit above about 0.92 V, and no useful load drop gives that. The gain is the load drop times gm/Id, so the loads were cut to 33 kohm (0.2 V drop at tt) and the pair was widened for a higher gm/Id. The gain stays at 4.1 at tt, is 3.0 at ff_hot and about 0.9 in that crossing.
 - **Offset sigma 2.26 mV against the 2.0 mV budget.** Runs with the mismatch of all but some devices switched off (mm_ok=0) split it into the preamp (1.72 mV), the latch input pair (0.90 mV) and the cross-coupled pairs (1.17 mV), all referred to the input (offset bench, tt, vcm 0.68 V, 30 samples). The preamp pair went from 12 to 24 um2 and its loads to 1 um width, the latch input pair from 2 to 3 um2, and the cross-coupled pairs from 0.8 to 4 um2. The preamp alone now gives 1.20 mV.
 - **A larger latch pair tripled the kick.** A 6 um2 latch input pair took the kick into 8 kohm from -10.8 to -31 mV, because its channel charge is drawn from om and op. The pair stays at 3 um2, and the hold capacitors grew to 150 fF (kick deck, tt, -10.4 mV).
-- **Latch too slow at ff_hot.** With the larger latch on the 0.5 um tail, a decision at 0.5 mV took 1.2 ns at ff_hot, and in one sample a bisection step close to the threshold had not resolved 3 ns after the edge, which voided the run. The tail went to 0.7 um, and the slowest decision at ff_hot is now 0.87 ns (offset, ff_hot, 30 samples).
+- **Latch too slow at ff_hot.** With the larger latch on the 0.5 um tail, a decision at 0.5 mV took 1.2 ns at ff_hot, and in one sample a bisection step close to the threshold had not resolved 3 ns after the edge, which voided the run. The tail went to 0.7 um, and the slowest decision at ff_hot is now 0.87 ns (offset, ff_hot, 30 samples). Both times are row decision_time's, the lower latch node at half supply, which both nodes reach before the latch regenerates.
 - **Threshold follows the previous input.** The preamp loads and the hold capacitors give om and op a time constant of about 6 ns, so 28.5% of an input step taken just after one decision is still missing at the next (tt, vcm 0.68 V), 33% at ss_cold and 54% at 200 MHz. With the input 20 mV beyond the threshold in the cycle before, the threshold moves by -11.4 mV between a high and a low previous decision at tt and by -13.4 mV at ss_cold (hysteresis bench, row hysteresis). The decision's own part, taken from a second swing of 5 mV, stays within 0.12 mV at every corner, so the latch leaves almost nothing on om and op. On the ramp bench the input rises 0.125 LSB a cycle, and this lag reads each rising transition about 0.075 LSB late. Not yet fixed, because a shorter time constant needs smaller hold capacitors (more kick) or lower loads (more preamp current).
 - **Kick still on t1 at the next decision.** One comparator into the 8 kohm of t1 leaves -1.1 mV (0.112 LSB) there when the next clock edge starts, at ff_hot and vcm 1.10 V (kick deck, row kick_residual_t1). It is the same after a high and a low decision within 5 uV, so it is a fixed shift of the lowest taps and no memory. Not yet fixed.
 - **Third decision changes more than once near the threshold.** The offset bench gives all three cycles the same input, and the decision memory moves each cycle's threshold with the decision before it. In 13 of the 180 samples the third decision therefore changes at least three times within 13 to 180 uV (tt 5 samples, 22 to 82 uV; ss_cold none; ff_hot 8 samples, 13 to 180 uV), with the first or second decision different between the changes. A bisection and any other search can bracket different changes, and the offset is only defined to that width in these samples. Without mismatch the first decision itself flips back and forth between about 95 and 160 uV (tt, vcm 0.825 V), so the third one changes at least seven times there. Not fixed, because it is the threshold memory above seen from a constant input.
