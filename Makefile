@@ -3,7 +3,7 @@ CORNER ?= tt
 JOBS ?= 2
 SPICE_GENERATED = spice/ravik_units.spice spice/ravik_ladder.spice
 
-.PHONY: all spice rtl encoder test ramp offset lsb startup stability psrr ready_fall vdda_off range_toggle kick hysteresis agreement characterise signoff crossings linearity plots stress layout layout_png extracted flow clean
+.PHONY: all spice rtl encoder test ramp offset lsb startup stability psrr ready_fall vdda_off range_toggle kick hysteresis agreement characterise signoff crossings linearity plots stress layout wide_space layout_png extracted flow clean
 
 all: spice rtl
 
@@ -24,8 +24,8 @@ build/ravik_encoder.vvp: rtl/ravik_encoder.sv rtl/ravik_encoder_cosim.sv
 encoder:
 	sh tb/run_encoder.sh
 
-test: all
-	$(PYTHON) -m unittest tests.test_transitions tests.test_model -v
+test: all wide_space
+	$(PYTHON) -m unittest tests.test_transitions tests.test_model tests.test_layout -v
 	ngspice -b tests/cosim/encoder_cosim.sp > build/encoder_cosim.log 2>&1
 	grep -q '^cosim_checks = 8$$' build/encoder_cosim.log
 	grep -q '^cosim_failures = 0$$' build/encoder_cosim.log
@@ -78,6 +78,10 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/ravik_refcore.py
 	$(KLAYOUT) -r layout/ravik_refcore.py
+
+# The wide-line spacing rules that the kit's deck misses between two wide lines (signoff/pending).
+wide_space: $(LAYOUT_GDS)
+	$(PYTHON) layout/wide_space.py $(LAYOUT_GDS)
 
 layout_png: $(LAYOUT_GDS) layout/plot_layout.py
 	$(KLAYOUT) -r layout/plot_layout.py

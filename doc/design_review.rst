@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. The reference core is now drawn, and every bench that instantiates it (ramp, lsb, startup, startup_mc, stability, vdda_off) simulates its extracted netlist in CI; the comparators, mirror, ladder and clock buffer are still schematics. Figures from an earlier schematic run say so, and the model's figures name the model. R10 to R14 were found while the model, the encoder testbench and the flow were built, R15 and R16 while the run cost of CI was cut, and R17 in a review of the encoder's RTL. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it and reported faults that they could show. A second review of the plan added three cases (R1 to R3 below). The start-up and ready circuits were then changed (a ready delay from a copy of the core current and a start current into A), and a fresh review of that change, given only the specification and the changed design, added R4 to R8. R9 is the LSB spread over mismatch. This table keeps every finding, the fix, the test or run that covers it and its result now. The reference core is now drawn, and every bench that instantiates it (ramp, lsb, startup, startup_mc, stability, vdda_off) simulates its extracted netlist in CI; the comparators, mirror, ladder and clock buffer are still schematics. Figures from an earlier schematic run say so, and the model's figures name the model. R10 to R14 were found while the model, the encoder testbench and the flow were built, R15 and R16 while the run cost of CI was cut, R17 in a review of the encoder's RTL, and R19 in a check of the drawn core's wide-line spacing. "CI" means the signoff run of signoff/ravik.toml that .ci/run makes at tt, ss_cold and ff_hot, and "crossings" the run of make crossings (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The core is drawn by layout/ravik_refcore.py. signoff/refcore.toml checks DRC, LVS and extraction and holds the core's phase margin alone, and signoff/ravik.toml simulates the extracted core in every bench that includes it.
      - signoff/refcore.toml (drc, lvs, pex, refcore_phase_margin, fault rb_unit_missing); ravik.toml rows lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows
-     - DRC clean, LVS match of 334 devices and 6 ports, 52,182 um2, and 1,782 fF of wiring from Magic of which the simulated netlist keeps 1,122 fF without the floating rppd bodies; the core alone keeps 57.2 deg at ff_hot (refcore, CI). With the extracted core in ravik.toml, lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows hold at every point (CI). The fault rb_unit_missing is caught by LVS.
+     - DRC clean in the kit's deck and in layout/wide_space.py (R19), LVS match of 334 devices and 6 ports, 52,182 um2, and 1,782 fF of wiring from Magic of which the simulated netlist keeps 1,122 fF without the floating rppd bodies; the core alone keeps 57.2 deg at ff_hot (refcore, CI). With the extracted core in ravik.toml, lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows hold at every point (CI). The fault rb_unit_missing is caught by LVS.
    * - R4
      - A vdda step of 0.6 V in 100 ns inside the 3.0 to 3.6 V range moves the LSB by up to 22% for about 0.25 us while ready_d stays high. The LSB follows the slew of vdda, about 3.6% per V/us at tt, and the ready circuit sees only the current onset and a railed vg.
      - serious
@@ -193,3 +193,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Documents corrected, vfb's 200 ohm source named.
      - datasheet
      - No row missed.
+   * - R19
+     - Three pairs of 0.4 um Metal3 drops in the drawn core lay 0.23 um apart, against 0.24 um in M3.e; the kit's deck, which signoff runs, passes a pair of two wide lines.
+     - minor
+     - The router keeps 0.24 um between drops; layout/wide_space.py stands in for the wide-line spacing rules.
+     - make test (layout/wide_space.py, tests/test_layout.py with a planted patch)
+     - No violation on the core; the planted patch is reported.

@@ -633,7 +633,9 @@ CHANNEL_NETS = ["vss", "e2", "a", "b", "nv", "ap", "bp", "ib", "vgo", "vg", "vc"
                 "ca", "cb", "cv", "sa", "sb", "so", "sv", "vdda"]
 PORTS = ["vg", "vgo", "vc", "ready_a", "vdda", "vss"]
 CHANNEL = 76.0
-SPACE = ROUTE_WIRE + 0.22
+# Metal3 drops keep 0.24 um apart: route wires are 0.4 um, wider than the 0.39 um of rule Mn.e
+# (SG13G2 Layout Rules, section 5.17), which then asks 0.24 um over a run of more than 1 um.
+SPACE = ROUTE_WIRE + 0.24
 
 
 def track_y(net):

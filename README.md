@@ -48,7 +48,7 @@ The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0
 
 The reference core (ravik_refcore with its OTA and start-up) is drawn by layout/ravik_refcore.py, one KLayout script that places the kit's PCells and draws every wire by hand (`make layout`, which writes build/gds/ravik_refcore.gds). The nine npn13G2 form a 3 by 3 array with Q1 in the centre. Every branch resistor is a string of the 1 um by 7.5 um rppd unit of the ladder, interleaved with its partners in one row with a dummy at each end, and the degeneration strings sit with the branch PMOS in one well on vdda. The OTA's input pair is interleaved ABBA.
 
-signoff/refcore.toml (kind analog) checks the drawn core. In CI it ends SIGNOFF PASS: the kit's DRC deck finds no error (LU.b included), the core takes 52,182 um2 (232 by 225 um), LVS matches 334 devices and 6 ports, and the core alone keeps 57.2 deg of phase margin at ff_hot. Magic extracts 1,782 fF of wiring, 111 fF of it on vg and 74 fF on vc. The start-up's sense and delay strings are bent rppd devices, one each, where they set no ratio to the ladder, which took the core from 457 to 292 rppd instances (design notes). The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
+signoff/refcore.toml (kind analog) checks the drawn core. In CI it ends SIGNOFF PASS: the kit's DRC deck finds no error (LU.b included), the core takes 52,182 um2 (232 by 225 um), LVS matches 334 devices and 6 ports, and the core alone keeps 57.2 deg of phase margin at ff_hot. The kit's deck passes two wide lines closer than the wide-line spacing rules allow, so layout/wide_space.py checks those rules in make test, and finds no violation (signoff/pending, wide_space_deck). Magic extracts 1,782 fF of wiring, 111 fF of it on vg and 74 fF on vc. The start-up's sense and delay strings are bent rppd devices, one each, where they set no ratio to the ladder, which took the core from 457 to 292 rppd instances (design notes). The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
 
 The benches simulate the extracted core through `make extracted`, which puts back the schematic's selft=0 on the bipolars and drops the rppd bodies that Magic leaves as floating nets (660 fF, almost all of it to the well and substrate that the rppd model already carries), so the benches and signoff's extraction check see 1,122 fF (CI). With those nets a 3 us start-up took 254 s of CPU instead of 8 s. The core's layout is in doc/ravik_refcore_layout.png.
 
@@ -74,7 +74,7 @@ Two commands do everything on a fresh machine:
 
 ```
 make ramp      # converts at typical and prints every transition
-make test      # the project's own tests: transition finder and encoder in d_cosim
+make test      # the project's own tests: transition finder, model, encoder in d_cosim, and the core's wide-line spacing
 ```
 
 Every target that runs a bench first builds what the bench needs (the generated netlists, the encoder's RTL, the core's layout and its extraction), so both commands work on a fresh clone with an empty HOME. `make lsb`, `make offset`, `make startup`, `make stability`, `make psrr`, `make ready_fall`, `make hysteresis` and `make agreement` run the other benches at tt (`CORNER=ss_cold` picks another corner). `make encoder` runs the encoder testbenches in Icarus and `make flow` takes the encoder through the stock OpenROAD flow into build/flow. Three targets stay outside CI: `make linearity` runs the model alone on a sine histogram and writes doc/linearity.md, `make plots` draws the datasheet's curves from the run folders of a signoff run (matplotlib, installed with `python3 -m pip install matplotlib`), and `make stress` reports the largest device voltages at ff_hot into doc/stress.md. `make crossings` runs the short benches at the crossings of the specification's ranges and writes doc/crossings.md (outside CI, about two CPU hours). `make layout` draws the reference core and `make extracted` writes the netlist that the benches simulate. `.ci/run` installs what it needs, builds from source, runs `make test`, `make layout extracted`, then `signoff run` on each configuration in signoff/.
@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | flow/ | run.sh, config.mk and the constraints that take the encoder through the stock OpenROAD flow |
 | stress/ | stress.py, the device-voltage report behind make stress |
 | benches/ | plain ngspice decks, and transitions.py, the ramp's post script |
-| tests/ | tests of transitions.py (cases in tests/cases/) and a digital-only d_cosim deck |
-| layout/ | ravik_refcore.py, the KLayout script of the reference core; extracted_netlist.py, which writes the netlist that the benches simulate; plot_layout.py |
+| tests/ | tests of transitions.py, of the model and of layout/wide_space.py (cases in tests/cases/), a digital-only d_cosim deck, and the fault patches of signoff's configurations (tests/faults/) |
+| layout/ | ravik_refcore.py, the KLayout script of the reference core; wide_space.py, the check of the wide-line spacing rules that stands in for the kit's deck (make wide_space, in make test); extracted_netlist.py, which writes the netlist that the benches simulate; plot_layout.py |
 | signoff/ | ravik.toml and refcore.toml, the locked limits and the pending list |
 | doc/ | the datasheet and its curves (plots.py), the design review table, the design notes, the linearity record and the crossings table |

@@ -28,6 +28,7 @@ Each design failure met while building the first cut, with its cause and the fix
 - **The benches on the extracted core.** With the layout key in signoff/ravik.toml, lsb, startup, startup_mc, stability and ramp simulate the extracted core. The top level's wire loads on vg and vc dropped from 150 and 100 fF to 50 and 40 fF, because the core's own wiring (112 fF on vg, 75 fF on vc) now comes with its netlist. The lsb bench read the branch current from the core's xpa, which the extracted netlist renames, so it reads the mirror's preamp-bias copy, which has a branch's fingers and units. Its node set still held the first cut's A' and B' and took minutes of source stepping on the extracted core; it now uses the stability bench's set, and every point converges by Newton.
 - **Stability on the extracted core lost its operating point at tt, -40 C, range high.** Newton, gmin and source stepping and the transient operating point all ended in NaN at a Q2 instance, with or without node sets for the OTA and start-up, KLU, a larger gmin, more stepping or a slower transient operating point. A 100 Gohm shunt on every node (rshunt 1e11 in place of 1e12) lets the transient operating point finish, and the margin there (65.33 deg) equals range low's within 0.01 deg. Nine of the 18 runs still reach their point through the transient operating point, and each gives the sign and margin of its neighbours. A 1 Gohm shunt converges by Newton but moves the operating point, so it is not used.
 - **OTA offset cannot be planted in the extracted core.** The start-up cases with 5 mV of OTA offset alter the threshold of the schematic's xinp, which the extracted netlist splits into four fingers under other names, and ngspice stops at the alter. Those cases now run in their own deck (startup_offset), so the startup row's deck stays clean, and rows offset_up_start and offset_down_start stand in signoff/pending.
+- **Metal3 drops 0.23 um apart.** The router placed its 0.4 um Metal3 drops at the plain Metal3 space. Lines wider than 0.39 um need 0.24 um over a run of more than 1 um (M3.e), and three pairs of drops kept only 0.23 um over 10.5 to 28.5 um. The kit's deck passes such a pair, since both lines are wide (signoff/pending, wide_space_deck). The router now keeps 0.24 um, and layout/wide_space.py checks the wide-line spacing rules in make test. The core's wiring in the simulated netlist goes from 1,122.2 to 1,122.6 fF, and its phase margin alone at ff_hot from 57.18 to 57.09 deg (signoff/refcore.toml on commit a43de52 and on the change, extracted core, not CI).
 
 - **Start-up strings cost CPU without setting a ratio.** Every rppd is an r3_cmc device with internal nodes, and the ramp deck carried 549 of them, 457 in the extracted core. The sense copy of R_b (xrn, 49 units), the degeneration of M_p (xrsp, 19 units) and that of the ready delay's copy (xrc1 and xrc2, 76 units) set only a threshold and a delay, so each is now one bent rppd of 1 um width from the kit's PCell, in place of the serpentine rows and their dummy columns (168 drawn units). The PCell's l is one segment and the model adds 1.268 um a bend, so xrn has 16 segments of 22.595 um, xrsp 4 of 35.895 um and xrc 15 of 38.17 um. In a DC run at tt each is within 0.03% of the string it replaces at 27 C. The heads are a smaller share of a long device, so the bent resistors read 0.26 to 0.28% below the strings at -40 C and 0.36 to 0.37% above them at 125 C. The block keeps its substrate rails, its NWell on vdda with the tie on the right, and its tracks, and a Metal2 strap joins the two substrate rails where the dummy columns did. signoff/refcore.toml ends SIGNOFF PASS on commit 581cd9a, with rb_unit_missing still caught by LVS.
 
