@@ -24,7 +24,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - B' drives the input that raises vg.
      - stability bench, sign of the DC loop gain; startup bench
-     - Sign +1 and a phase margin at every corner, both ranges and three temperatures (stability, CI); DC loop gain 88.5 dB at tt, 27 C.
+     - Sign +1 and a phase margin at every corner, both ranges and three temperatures (stability, CI); DC loop gain 88.6 dB at tt, 27 C.
    * - DR3
      - All fifteen kicks add through the ladder, about 8 kohm at t1, 0.36 LSB against 0.1.
      - serious
@@ -36,19 +36,19 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - Tian's double injection at vg with the operating point and loads in place.
      - stability bench, phase_margin row, both ranges and three temperatures
-     - 57.5 deg worst on the extracted core (ff_hot, 125 C); 62.6 to 65.5 deg at tt and 66.7 to 70.5 deg at ss_cold (stability, CI). The schematic gave 61.1 deg, so extraction costs about 3.6 deg at ff_hot. The planted nulling-resistor fault, drawn and netlisted alike, gives 37.3 to 50.2 deg over the 18 points, 37.3 deg at ff_hot, -40 C (stability under the fault, CI).
+     - 57.4 deg worst on the extracted core (ff_hot, 125 C); 62.5 to 65.3 deg at tt and 66.6 to 70.4 deg at ss_cold (stability, CI). The schematic gave 61.1 deg, so extraction costs about 3.7 deg at ff_hot. The planted nulling-resistor fault, drawn and netlisted alike, gives 37.2 to 50.1 deg over the 18 points, 37.2 deg at ff_hot, -40 C (stability under the fault, CI).
    * - DR5
      - At ss_cold with vset 0.95 V and range high, t15 and the ramp end lie above vdd.
      - serious
      - vfb is correct from 0.3 to 1.15 V. The preamp keeps its pair saturated with both inputs at 1.10 V and vdd at 1.08 V.
      - ramp at ss_cold (transitions row); offset bench at 1.10 V in the crossings run
-     - The ramp at ss_cold with vset 0.95 V in the 20 mV range (t15 at 1.08 V) errs by 0.125 LSB at most (ramp, CI). At vcm 1.10 V the offset sigma is 1.44 mV at ss_cold and 2.38 mV at ff_hot (offset, CI). With vdd at 1.08 V and 125 C the pair is in triode and the sigma is 3.10 mV at ss and 6.54 mV at ff, against 2.5 mV (crossings). Listed open in signoff/pending (crossing_offset_hot_low).
+     - The ramp at ss_cold with vset 0.95 V in the 20 mV range (t15 at 1.08 V) errs by 0.125 LSB at most (ramp, CI). At vcm 1.10 V the offset sigma is 1.44 mV at ss_cold and 2.36 mV at ff_hot (offset, CI). With vdd at 1.08 V and 125 C the pair is in triode and the sigma is 3.10 mV at ss and 6.54 mV at ff, against 2.5 mV (crossings). Listed open in signoff/pending (crossing_offset_hot_low).
    * - DR6
      - CI of about 47 minutes against the 30-minute aim.
      - serious
      - 128 samples, a search inside one run, faults aimed at short benches (lsb and stability). The ramp holds the clock low for 3 us while the reference starts and reads its first sample 20 cycles later. The ramp decks set xtrtol back to 7, which ngspice lowers to 1 for the whole circuit when the d_cosim encoder is present, and run on KLU at reltol 5e-4 with the configuration's gear integration. The ladder segments are single kit devices with m, and the strings that set no ratio (start-up sense and delay, the mirror's parks and dummies) are one bent rppd each. The offset search interpolates instead of halving. .ci/run prints its wall time, user CPU and core count.
      - CPU time of one ramp at tt and ss_cold; CI's wall time and user CPU
-     - On the machine of the CI of commit c934529 the whole CI took 1,353 s and 161.8 CPU-minutes on 8 cores, where the CI of 64e2fe3 had taken 3,708 s and 412 CPU-minutes, and one ramp at 100 MS/s 223 to 257 s of CPU. The machine of the CIs of 49f8fc9, 68443d9 and 5cab1ce runs the same decks 1.2 to 1.7 times slower, and its speed varies from run to run (the agreement bench's own CPU figure, 261 to 284 s a point there, 401 to 436, 316 to 347 and 425 to 470 s here); CI took 1,895 s and 228.9 CPU-minutes, 1,793 s and 214.4 CPU-minutes, and 2,232 s and 269.1 CPU-minutes on 8 cores there, and a ramp at ss_cold 363 s alone. That is inside CI's 120 minutes on 8 cores and once inside the plan's 30 minutes, but over its 200 CPU-minutes and the ramp's 6 minutes on that machine, and two cores would need 107 to 135 minutes; listed open in signoff/pending (ramp_cpu_budget). Trapezoidal integration, a cap on the time step and reltol 1e-3 were measured and left out, since each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp (design notes).
+     - On the machine of the CI of commit c934529 the whole CI took 1,353 s and 161.8 CPU-minutes on 8 cores, where the CI of 64e2fe3 had taken 3,708 s and 412 CPU-minutes, and one ramp at 100 MS/s 223 to 257 s of CPU. The machine of the CIs of 49f8fc9, 68443d9, 5cab1ce and 09f45bf runs the same decks 1.2 to 1.7 times slower, and its speed varies from run to run (the agreement bench's own CPU figure, 261 to 284 s a point there, 401 to 436, 316 to 347, 425 to 470 and 375 to 411 s here); CI took 1,895 s and 228.9 CPU-minutes, 1,793 s and 214.4 CPU-minutes, 2,232 s and 269.1 CPU-minutes, and 2,023 s and 242.3 CPU-minutes on 8 cores there, and a ramp at ss_cold 363 s alone. That is inside CI's 120 minutes on 8 cores and once inside the plan's 30 minutes, but over its 200 CPU-minutes and the ramp's 6 minutes on that machine, and two cores would need 107 to 135 minutes; listed open in signoff/pending (ramp_cpu_budget). Trapezoidal integration, a cap on the time step and reltol 1e-3 were measured and left out, since each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp (design notes).
    * - DR7
      - V_BE and the zero-TC ratio taken from the wrong device.
      - serious
@@ -96,13 +96,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - ready_a needs the loop in regulation (vg above about 0.7 V) as well as the current, is cleared at once when either is lost, and ready_d waits for the pass gates.
      - startup bench, time that ready_d is high while the LSB is outside 5% (rows *_ready_early)
-     - 0 us on the ramp from zero and after a step to full vdda at every corner (startup, CI). On the extracted core 0.070 to 0.145 us on the falling edge of the dip (0.145 us at ff_hot, range high; startup, CI), listed open. The LSB leaves 5% within a few nanoseconds of the fall, before any level detector could act (see R4).
+     - 0 us on the ramp from zero and after a step to full vdda at every corner (startup, CI). On the extracted core 0.069 to 0.144 us on the falling edge of the dip (0.144 us at ff_hot, range high; startup, CI), listed open. The LSB leaves 5% within a few nanoseconds of the fall, before any level detector could act (see R4).
    * - R3
      - Rows held on the extracted core are judged in the schematic configuration.
      - serious
      - The core is drawn by layout/ravik_refcore.py. signoff/refcore.toml checks DRC, LVS and extraction and holds the core's phase margin alone, and signoff/ravik.toml simulates the extracted core in every bench that includes it.
      - signoff/refcore.toml (drc, lvs, pex, refcore_phase_margin, fault rb_unit_missing); ravik.toml rows lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows
-     - DRC clean in the kit's deck and in layout/wide_space.py (R19), LVS match of 334 devices and 6 ports, 52,182 um2, and 1,782 fF of wiring from Magic of which the simulated netlist keeps 1,122 fF without the floating rppd bodies; the core alone keeps 57.2 deg at ff_hot (refcore, CI). With the extracted core in ravik.toml, lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows hold at every point (CI). The fault rb_unit_missing is caught by LVS.
+     - DRC clean in the kit's deck and in layout/wide_space.py (R19), LVS match of 334 devices and 6 ports, 52,182 um2, and 1,783 fF of wiring from Magic of which the simulated netlist keeps 1,123 fF without the floating rppd bodies; the core alone keeps 57.1 deg at ff_hot (refcore, CI). With the extracted core in ravik.toml, lsb_accuracy, lsb_drift, startup, phase_margin and the ramp rows hold at every point (CI). The fault rb_unit_missing is caught by LVS.
    * - R4
      - A vdda step of 0.6 V in 100 ns inside the 3.0 to 3.6 V range moves the LSB by up to 22% for about 0.25 us while ready_d stays high. The LSB follows the slew of vdda, about 3.6% per V/us at tt, and the ready circuit sees only the current onset and a railed vg.
      - serious
@@ -144,7 +144,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - moderate
      - None in this cut. Smaller hold capacitors bring back the kick, and lower loads with more tail current cost about 0.2 mW over the fifteen preamps. The model decides on vfb as it was input_delay_ns before the edge, characterised from the offset bench with vfb moving at the ramp's slope.
      - hysteresis bench (row hysteresis judges the decision's own part); agreement bench
-     - The decision leaves under 0.12 mV on the next threshold at every corner. The previous input's own part is 20 to 33% of its step at 100 MHz (-13.4 mV for a 20 mV step at ss_cold) and 50 to 54% at 200 MHz at tt (hysteresis, schematic, CI at 100 MHz; 200 MHz by hand). On the ramp's 0.125 LSB steps it reads each rising transition about 0.07 LSB late, which the model reproduces.
+     - The decision leaves at most 0.12 mV on the next threshold at every corner. The previous input's own part is 20 to 33% of its step at 100 MHz (-13.4 mV for a 20 mV step at ss_cold) and 50 to 54% at 200 MHz at tt (hysteresis, schematic, CI at 100 MHz; 200 MHz by hand). On the ramp's 0.125 LSB steps it reads each rising transition about 0.07 LSB late, which the model reproduces.
    * - R11
      - At 200 MS/s the falling-edge bank leaves the bubble correction, the ones count and the flag compares half a period, and the routed encoder missed setup by 0.46 ns at the slow corner.
      - moderate
@@ -162,7 +162,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - minor
      - input_delay_ns, characterised from the offset bench with vfb moving at the ramp's slope (R10).
      - agreement bench (row model_agreement)
-     - 0 LSB at tt in both ranges and at ss_cold in range high, 0.125 LSB at ff_hot in both ranges and at ss_cold in range low, one step of the ramp (agreement, CI). In an earlier CI the characterisation's DC sweep at ss_cold, range low, vset 0.9 V landed in a false state and gave no figure; such a sweep now runs again on KLU. Under the planted fault mirror_half_to_dummy the bench gives 0 LSB at tt, range high, since the model is characterised from the faulty circuit, while lsb_accuracy catches the fault at 50.3% (agreement by hand; faults, CI).
+     - 0 LSB at tt in both ranges, at ss_cold in range high and at ff_hot in range low, 0.125 LSB at ff_hot in range high and at ss_cold in range low, one step of the ramp (agreement, CI). In an earlier CI the characterisation's DC sweep at ss_cold, range low, vset 0.9 V landed in a false state and gave no figure; such a sweep now runs again on KLU. Under the planted fault mirror_half_to_dummy the bench gives 0 LSB at tt, range high, since the model is characterised from the faulty circuit, while lsb_accuracy catches the fault at 50.3% (agreement by hand; faults, CI).
    * - R14
      - The lsb bench on the extracted core fell into ngspice's gmin, source and transient fallbacks in 16 of 72 runs, one of which read 100% at ss_cold, range high, vset 0.95 V, and together they took 9,268 s of CPU.
      - serious
@@ -180,7 +180,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - serious
      - The node set covers the comparators' latch, tail and preamp nodes and follows the corner's temperature, and the bench runs on KLU.
      - stability bench (row phase_margin) and the fault null_resistor_short
-     - Every point gives a figure with and without the fault. In CI 14 of the 18 points converge by Newton, and the four at 125 C at tt and ss_cold by source stepping (two) and the transient fallback (two); their margins lie within 0.05 deg of the other range at the same point (stability, CI). The planted fault gives 37.3 to 50.2 deg at all 18 points (faults, CI).
+     - Every point gives a figure with and without the fault. In CI 14 of the 18 points converge by Newton, and the four at 125 C at tt and ss_cold by source stepping (two) and the transient fallback (two); their margins lie within 0.05 deg of the other range at the same point (stability, CI). The planted fault gives 37.2 to 50.1 deg at all 18 points (faults, CI).
    * - R17
      - ready_d passed two flip-flops before it gated the output bank. If ready_d fell between two edges E0 and E1, the comparators sampled dead taps at E1 (the pass devices open about 2 ns before ready_d falls, R6), and that sample was registered at E2 while ready still followed the synchroniser's high from E1, so one code taken on a collapsed ladder was presented with ready high for a whole period. With the clock stopped, ready could not fall at all.
      - serious
@@ -195,7 +195,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - No row missed.
    * - R19
      - Three pairs of 0.4 um Metal3 drops in the drawn core lay 0.23 um apart, against 0.24 um in M3.e; the kit's deck, which signoff runs, passes a pair of two wide lines.
-     - minor
+     - serious
      - The router keeps 0.24 um between drops; layout/wide_space.py stands in for the wide-line spacing rules.
      - make test (layout/wide_space.py, tests/test_layout.py with a planted patch)
      - No violation on the core; the planted patch is reported.

@@ -21,7 +21,7 @@ The LSB sets the controller's loop gain, so it comes from a resistor-compensated
 
 ## Results
 
-The reference core is drawn, and every bench that includes it simulates its extracted netlist; the mirror, ladder, comparators and clock buffer are schematics. The encoder is RTL, in Icarus through d_cosim on transistor runs, and goes through the stock OpenROAD flow. The real-number model is characterised from block runs at each corner. "CI" is the signoff run that .ci/run made on a clean clone of commit 5cab1ce (8 cores, empty HOME, nothing else running), which took 2,232 s of wall time and 269.1 CPU-minutes of user time (CPU time below). doc/datasheet.md gives every row with its run and source, the project's own rows, the power by supply and block, the curves and the known limits.
+The reference core is drawn, and every bench that includes it simulates its extracted netlist; the mirror, ladder, comparators and clock buffer are schematics. The encoder is RTL, in Icarus through d_cosim on transistor runs, and goes through the stock OpenROAD flow. The real-number model is characterised from block runs at each corner. "CI" is the signoff run that .ci/run made on a clean clone of commit 09f45bf (8 cores, empty HOME, nothing else running), which took 2,023 s of wall time and 242.3 CPU-minutes of user time (CPU time below). doc/datasheet.md gives every row with its run and source, the project's own rows, the power by supply and block, the curves and the known limits.
 
 | Row | Limit | Worst figure | Where (run, source) | Status |
 |---|---|---|---|---|
@@ -33,14 +33,14 @@ The reference core is drawn, and every bench that includes it simulates its extr
 | lsb_accuracy | 5% | 0.83% | ss_cold, range low, vset 0.95 V (lsb, CI, extracted core) | met |
 | lsb_drift | 200 ppm/C | 20.5 ppm/C | tt (lsb, CI, extracted core) | met |
 | startup | 1 us | 0.012 us | ss_cold (startup, CI, extracted core) | met |
-| phase_margin | 55 deg | 57.5 deg | ff_hot, 125 C (stability, CI, extracted core) | met |
-| model_agreement | 0.25 LSB | 0.125 LSB | ss_cold range low and ff_hot (agreement, CI, model against the extracted core); 0 LSB at tt and at ss_cold range high | met |
+| phase_margin | 55 deg | 57.4 deg | ff_hot, 125 C (stability, CI, extracted core) | met |
+| model_agreement | 0.25 LSB | 0.125 LSB | ss_cold range low and ff_hot range high (agreement, CI, model against the extracted core); 0 LSB at tt, ss_cold range high and ff_hot range low | met |
 | encoder_failures, encoder_checks | 0, 1000 | 0 in 12,098 checks | encoder (CI, Icarus) | met |
 | encoder_reset_unknown | 0 | 0 | encoder (CI, Icarus) | met |
 | flow_violations | 0 | 0 | flow (CI, routed encoder) | met |
 | flow_setup_slack, flow_hold_slack | 0 ns | +0.11 ns, +0.17 ns | slow and fast corners, 5% derate (flow, CI) | met |
 
-The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0.145 us), startup_mismatch (5.47%, 2 of 60 samples), lsb_mismatch_high and lsb_mismatch_low (8.75% and -8.75%), kick_residual_t1 (0.112 LSB at ff_hot), and offset_up_start and offset_down_start, which cannot be measured on the extracted core. ready falls at once with ready_d, also with the clock stopped, and ready_d falls before the LSB leaves 5% when ready_a is cut (rows ready_fall_early and ready_fall_lead, review findings R6 and R17), and the startup row holds at tt with vdda ending at 3.6 V as well (row startup_vdda_high, 0 us). signoff/ravik.toml ends SIGNOFF OPEN. The planted faults mirror_half_to_dummy, null_resistor_short and bubble_padding_swapped are caught in CI, and rb_unit_missing by LVS in signoff/refcore.toml, which ends SIGNOFF PASS.
+The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0.144 us), startup_mismatch (5.47%, 2 of 60 samples), lsb_mismatch_high and lsb_mismatch_low (8.75% and -8.75%), kick_residual_t1 (0.112 LSB at ff_hot), and offset_up_start and offset_down_start, which cannot be measured on the extracted core. ready falls at once with ready_d, also with the clock stopped, and ready_d falls before the LSB leaves 5% when ready_a is cut (rows ready_fall_early and ready_fall_lead, review findings R6 and R17), and the startup row holds at tt with vdda ending at 3.6 V as well (row startup_vdda_high, 0 us). signoff/ravik.toml ends SIGNOFF OPEN. The planted faults mirror_half_to_dummy, null_resistor_short and bubble_padding_swapped are caught in CI, and rb_unit_missing by LVS in signoff/refcore.toml, which ends SIGNOFF PASS.
 
 `make stress` reports the largest device voltages at ff_hot (doc/stress.md); hv gates reach 3.61 V against the 3.3 V of the process specification, which stays open. `make psrr` measures the LSB's rejection of vdda with the loop closed: 35.2 dB at 100 kHz and 14.5 dB at 1 MHz at worst (extracted core, not CI, since its rows come with the fix). The crossings of the specification's ranges beyond the three corners are in doc/crossings.md (make crossings, run on the schematic before the layout; the three crossings with vdda at 3.6 V where the startup row was missed were run again on the extracted core, and meet it).
 
@@ -48,13 +48,13 @@ The project's own rows missed in CI, each in signoff/pending: dip_ready_early (0
 
 The reference core (ravik_refcore with its OTA and start-up) is drawn by layout/ravik_refcore.py, one KLayout script that places the kit's PCells and draws every wire by hand (`make layout`, which writes build/gds/ravik_refcore.gds). The nine npn13G2 form a 3 by 3 array with Q1 in the centre. Every branch resistor is a string of the 1 um by 7.5 um rppd unit of the ladder, interleaved with its partners in one row with a dummy at each end, and the degeneration strings sit with the branch PMOS in one well on vdda. The OTA's input pair is interleaved ABBA.
 
-signoff/refcore.toml (kind analog) checks the drawn core. In CI it ends SIGNOFF PASS: the kit's DRC deck finds no error (LU.b included), the core takes 52,182 um2 (232 by 225 um), LVS matches 334 devices and 6 ports, and the core alone keeps 57.2 deg of phase margin at ff_hot. The kit's deck passes two wide lines closer than the wide-line spacing rules allow, so layout/wide_space.py checks those rules in make test, and finds no violation (signoff/pending, wide_space_deck). Magic extracts 1,782 fF of wiring, 111 fF of it on vg and 74 fF on vc. The start-up's sense and delay strings are bent rppd devices, one each, where they set no ratio to the ladder, which took the core from 457 to 292 rppd instances (design notes). The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
+signoff/refcore.toml (kind analog) checks the drawn core. In CI it ends SIGNOFF PASS: the kit's DRC deck finds no error (LU.b included), the core takes 52,182 um2 (232 by 225 um), LVS matches 334 devices and 6 ports, and the core alone keeps 57.1 deg of phase margin at ff_hot. The kit's deck passes two wide lines closer than the wide-line spacing rules allow, so layout/wide_space.py checks those rules in make test, and finds no violation (signoff/pending, wide_space_deck). Magic extracts 1,783 fF of wiring, 111 fF of it on vg and 74 fF on vc. The start-up's sense and delay strings are bent rppd devices, one each, where they set no ratio to the ladder, which took the core from 457 to 292 rppd instances (design notes). The planted fault rb_unit_missing (one unit short in R_b2) is caught by LVS.
 
-The benches simulate the extracted core through `make extracted`, which puts back the schematic's selft=0 on the bipolars and drops the rppd bodies that Magic leaves as floating nets (660 fF, almost all of it to the well and substrate that the rppd model already carries), so the benches and signoff's extraction check see 1,122 fF (CI). With those nets a 3 us start-up took 254 s of CPU instead of 8 s. The core's layout is in doc/ravik_refcore_layout.png.
+The benches simulate the extracted core through `make extracted`, which puts back the schematic's selft=0 on the bipolars and drops the rppd bodies that Magic leaves as floating nets (660 fF, almost all of it to the well and substrate that the rppd model already carries), so the benches and signoff's extraction check see 1,123 fF (CI). With those nets a 3 us start-up took 254 s of CPU instead of 8 s. The core's layout is in doc/ravik_refcore_layout.png.
 
 ## CPU time
 
-.ci/run prints its wall time, the user CPU of everything that it ran (the shell's `times`) and the number of cores. CI on commit 5cab1ce took 2,232 s of wall time and 16,148 s of user CPU (269.1 CPU-minutes) on 8 cores with nothing else running. By bench, as the sum of each run's wall time beside the other runs (one ngspice thread a run): ramp 7,355 s for its 18 runs (366 to 446 s each, 425 to 446 s at ss_cold at 100 MS/s), agreement 2,682 s for its 6 points by its own CPU figure (425 to 470 s each, 56 to 86 s of it the characterisation), startup_mc 1,769 s for 60 runs, offset 1,495 s for 180, startup 868 s for 8 runs (two of them the row at vdda 3.6 V), stability 406 s, startup_offset 385 s, hysteresis 320 s, the three planted faults 192 s of wall time, vdda_off 140 s, kick 139 s, lsb 100 s for 72 runs and ready_fall 63 s for 3. The commit before it, with the same benches but the two start-up runs at 3.6 V, took 1,793 s and 214.4 CPU-minutes (CI of 68443d9).
+.ci/run prints its wall time, the user CPU of everything that it ran (the shell's `times`) and the number of cores. CI on commit 09f45bf took 2,023 s of wall time and 14,539 s of user CPU (242.3 CPU-minutes) on 8 cores with nothing else running. By bench, as the sum of each run's wall time beside the other runs (one ngspice thread a run): ramp 6,365 s for its 18 runs (321 to 381 s each, 351 to 365 s at ss_cold at 100 MS/s), agreement 2,378 s for its 6 points by its own CPU figure (375 to 411 s each, 51 to 71 s of it the characterisation), startup_mc 1,853 s for 60 runs, offset 1,416 s for 180, startup 715 s for 8 runs (two of them the row at vdda 3.6 V), stability 374 s, startup_offset 314 s, hysteresis 284 s, the three planted faults 189 s of wall time, vdda_off 127 s, kick 126 s, lsb 87 s for 72 runs and ready_fall 62 s for 3. The same benches took 2,232 s and 269.1 CPU-minutes in the CI of 5cab1ce, and with the two start-up runs at 3.6 V left out, 1,793 s and 214.4 CPU-minutes in the CI of 68443d9.
 
 The cuts since the CI of commit 64e2fe3 (3,708 s and 412 CPU-minutes), each with its measured figure in the design notes:
 
@@ -66,7 +66,7 @@ The cuts since the CI of commit 64e2fe3 (3,708 s and 412 CPU-minutes), each with
 
 Trapezoidal integration, a cap on the time step and reltol 1e-3 in the ramp were measured and left out: each stopped some ramp with a time step too small or, with a 5 ns cap, let ready fall in mid-ramp.
 
-The CI of commit c934529, with the same decks but startup_mc's start and vdda_off's solver, took 1,353 s and 161.8 CPU-minutes on the machine of that time. The machine of this CI runs the same decks 1.2 to 1.7 times slower, and its speed varies from run to run: the agreement bench, which prints its own CPU time for one unchanged deck, took 261 to 284 s a point there, and 401 to 436 s, 316 to 347 s and 425 to 470 s in the CIs of 49f8fc9 (228.9 CPU-minutes in all), 68443d9 (214.4) and 5cab1ce (269.1) here. So the plan's 200 CPU-minutes (aim 150) and 6 CPU-minutes a ramp at ss_cold (223 to 257 s there; 363 s alone and 345 to 446 s in CI here) are met on the earlier machine and missed on this one, its 30 minutes on 8 cores are met in one of the three CIs here, and two cores of this machine would need 107 to 135 minutes, against CI's 120. The budget stays open in signoff/pending (ramp_cpu_budget).
+The CI of commit c934529, with the same decks but startup_mc's start and vdda_off's solver, took 1,353 s and 161.8 CPU-minutes on the machine of that time. The machine of this CI runs the same decks 1.2 to 1.7 times slower, and its speed varies from run to run: the agreement bench, which prints its own CPU time for one unchanged deck, took 261 to 284 s a point there, and 401 to 436 s, 316 to 347 s, 425 to 470 s and 375 to 411 s in the CIs of 49f8fc9 (228.9 CPU-minutes in all), 68443d9 (214.4), 5cab1ce (269.1) and 09f45bf (242.3) here. So the plan's 200 CPU-minutes (aim 150) and 6 CPU-minutes a ramp at ss_cold (223 to 257 s there; 363 s alone and 345 to 446 s in CI here) are met on the earlier machine and missed on this one, its 30 minutes on 8 cores are met in one of the four CIs here, and two cores of this machine would need 107 to 135 minutes, against CI's 120. The budget stays open in signoff/pending (ramp_cpu_budget).
 
 ## Using it
 
