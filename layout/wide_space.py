@@ -49,21 +49,22 @@ def violations(metal, space, width, run):
 
 
 def check(path):
-    """[(rule, shapes on the layer, [(x, y, gap)])] for the top cell of the GDS at `path`, in um."""
+    """[(rule of RULES, shapes on the layer, [(x, y, gap)])] for the top cell of the GDS at `path`, in um."""
     layout = db.Layout()
     layout.read(path)
     if len(layout.top_cells()) != 1:
         raise SystemExit("%s: expected one top cell, found %d" % (path, len(layout.top_cells())))
     top = layout.top_cell()
     results = []
-    for name, (layer, datatype), space, width, run in RULES:
+    for rule in RULES:
+        _, (layer, datatype), space, width, run = rule
         index = layout.find_layer(layer, datatype)
         metal = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
         places = []
         for pair in violations(metal, space, width, run):
             box = pair.bbox()
             places.append((box.center().x / 1000, box.center().y / 1000, pair.distance() / 1000))
-        results.append((name, metal.count(), sorted(places)))
+        results.append((rule, metal.count(), sorted(places)))
     return results
 
 
@@ -72,10 +73,9 @@ def main(argv):
         raise SystemExit("usage: wide_space.py CELL.gds")
     results = check(argv[1])
     total = 0
-    for name, shapes, places in results:
-        rule = next(r for r in RULES if r[0] == name)
+    for rule, shapes, places in results:
         print("%-7s %.2f um beside a line wider than %g um over more than %g um: %d shapes, %d violations"
-              % (name, rule[2], rule[3], rule[4], shapes, len(places)))
+              % (rule[0], rule[2], rule[3], rule[4], shapes, len(places)))
         for x, y, gap in places:
             print("        at (%.3f, %.3f) um, space %.3f um" % (x, y, gap))
         total += len(places)

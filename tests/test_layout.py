@@ -72,7 +72,7 @@ class PlantedRouting(unittest.TestCase):
                 os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
             subprocess.run(["klayout", "-zz", "-r", str(copy / "layout" / "ravik_refcore.py")],
                            env=environment, check=True, capture_output=True, timeout=300)
-            results = {name: places for name, _, places in
+            results = {rule[0]: places for rule, _, places in
                        wide_space.check(str(copy / "build" / "gds" / "ravik_refcore.gds"))}
         # with the plain space, the router draws three pairs of drops 0.23 um apart
         places = [(round(x, 3), round(y, 3), round(gap, 3)) for x, y, gap in results["M3.e"]]
